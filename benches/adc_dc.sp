@@ -1,0 +1,163 @@
+PITSA eight DC inputs across +-0.85 V differential
+.include $ROOT/blocks/comparator.sp
+.include $ROOT/blocks/pitsa_core.sp
+.include $ROOT/benches/converter.inc
+
+* SUPPLIES
+VDD vdd_source 0 pwl(0 0 20n {vdd})
+RDD vdd_source vdd_wire 1
+LDD vdd_wire vdd 1n
+VREF vref_source 0 pwl(0 0 20n {vref})
+RREF vref_source vref_wire 10
+LREF vref_wire vref 1n
+
+* RESET AND START
+VRST rst_n 0 pwl(0 0 100n 0 101n {vdd})
+VSTART start 0 pwl(0 0 20n {vdd})
+
+* INPUTS
+* Each step lands 2 ns after SAMPLE rises, so it settles within the window
+.param vcm = 0.6
+.param tsample = {10.5n + 4.5*tclk + 2n}
+.param v0 = -0.85
+.param v1 = -0.607143
+.param v2 = -0.364286
+.param v3 = -0.121429
+.param v4 = 0.121429
+.param v5 = 0.364286
+.param v6 = 0.607143
+.param v7 = 0.85
+VINP inp_source 0 pwl(0 0 20n {vcm + v0/2}
++ {tsample + 12*tclk} {vcm + v0/2} {tsample + 12*tclk + 1n} {vcm + v1/2}
++ {tsample + 24*tclk} {vcm + v1/2} {tsample + 24*tclk + 1n} {vcm + v2/2}
++ {tsample + 36*tclk} {vcm + v2/2} {tsample + 36*tclk + 1n} {vcm + v3/2}
++ {tsample + 48*tclk} {vcm + v3/2} {tsample + 48*tclk + 1n} {vcm + v4/2}
++ {tsample + 60*tclk} {vcm + v4/2} {tsample + 60*tclk + 1n} {vcm + v5/2}
++ {tsample + 72*tclk} {vcm + v5/2} {tsample + 72*tclk + 1n} {vcm + v6/2}
++ {tsample + 84*tclk} {vcm + v6/2} {tsample + 84*tclk + 1n} {vcm + v7/2})
+VINN inn_source 0 pwl(0 0 20n {vcm - v0/2}
++ {tsample + 12*tclk} {vcm - v0/2} {tsample + 12*tclk + 1n} {vcm - v1/2}
++ {tsample + 24*tclk} {vcm - v1/2} {tsample + 24*tclk + 1n} {vcm - v2/2}
++ {tsample + 36*tclk} {vcm - v2/2} {tsample + 36*tclk + 1n} {vcm - v3/2}
++ {tsample + 48*tclk} {vcm - v3/2} {tsample + 48*tclk + 1n} {vcm - v4/2}
++ {tsample + 60*tclk} {vcm - v4/2} {tsample + 60*tclk + 1n} {vcm - v5/2}
++ {tsample + 72*tclk} {vcm - v5/2} {tsample + 72*tclk + 1n} {vcm - v6/2}
++ {tsample + 84*tclk} {vcm - v6/2} {tsample + 84*tclk + 1n} {vcm - v7/2})
+RINP inp_source inp 300
+RINN inn_source inn 300
+
+* READOUT
+* A result is read 20 ns after VALID, while DOUT holds it
+.param tread = {10.5n + 16.5*tclk + 20n}
+.param tstop = {tread + 84*tclk + 5n}
+
+.csparam tclk = {tclk}
+.csparam tsample = {tsample}
+.csparam tread = {tread}
+.csparam tstop = {tstop}
+.csparam vref = {vref}
+
+.option method=gear reltol=1e-4
+
+.control
+save v(code) v(valid) v(xcore.top_p) v(xcore.top_n) v(xcore.xl_p) v(xcore.xl_n)
+tran 0.2n $&tstop 0 1n
+if length(time) = 0
+  quit 1
+end
+
+* EIGHT CODES
+let codes = vector(8)
+let index = 0
+while index < 8
+  let c = -1
+  let tk = tread + index*12*tclk
+  meas tran c find v(code) at=$&tk > /dev/null
+  if c < 0
+    echo "error: no code for input $&index"
+    quit 1
+  end
+  let codes[index] = floor(c + 0.5)
+  let index = index + 1
+end
+
+* ENDPOINT LINE
+let first = codes[0]
+let last = codes[7]
+let slope = (last - first)/7
+let worst = 0
+let index = 0
+while index < 8
+  let distance = abs(codes[index] - (first + slope*index))
+  if distance > worst
+    let worst = distance
+  end
+  let index = index + 1
+end
+let outer = abs(first - 57)
+if abs(last - 967) > outer
+  let outer = abs(last - 967)
+end
+if last <= first
+  let outer = 1024
+end
+let offset = (first + last)/2 - 511.5
+let gain = ((last - first)/(1.7/(2*vref)*1024) - 1)*100
+
+* EXTREMES
+let tfrom = tsample
+let top_p_max = -99
+let top_p_min = 99
+let top_n_max = -99
+let top_n_min = 99
+let xl_p_max = -99
+let xl_p_min = 99
+let xl_n_max = -99
+let xl_n_min = 99
+meas tran top_p_max max v(xcore.top_p) from=$&tfrom to=$&tstop > /dev/null
+meas tran top_p_min min v(xcore.top_p) from=$&tfrom to=$&tstop > /dev/null
+meas tran top_n_max max v(xcore.top_n) from=$&tfrom to=$&tstop > /dev/null
+meas tran top_n_min min v(xcore.top_n) from=$&tfrom to=$&tstop > /dev/null
+meas tran xl_p_max max v(xcore.xl_p) from=$&tfrom to=$&tstop > /dev/null
+meas tran xl_p_min min v(xcore.xl_p) from=$&tfrom to=$&tstop > /dev/null
+meas tran xl_n_max max v(xcore.xl_n) from=$&tfrom to=$&tstop > /dev/null
+meas tran xl_n_min min v(xcore.xl_n) from=$&tfrom to=$&tstop > /dev/null
+if top_p_max < -9 | top_n_max < -9 | xl_p_max < -9 | xl_n_max < -9
+  echo "error: an extreme was not measured"
+  quit 1
+end
+if top_p_min > 9 | top_n_min > 9 | xl_p_min > 9 | xl_n_min > 9
+  echo "error: an extreme was not measured"
+  quit 1
+end
+
+let code_0 = codes[0]
+let code_1 = codes[1]
+let code_2 = codes[2]
+let code_3 = codes[3]
+let code_4 = codes[4]
+let code_5 = codes[5]
+let code_6 = codes[6]
+let code_7 = codes[7]
+echo "code_0 = $&code_0"
+echo "code_1 = $&code_1"
+echo "code_2 = $&code_2"
+echo "code_3 = $&code_3"
+echo "code_4 = $&code_4"
+echo "code_5 = $&code_5"
+echo "code_6 = $&code_6"
+echo "code_7 = $&code_7"
+echo "max_error_lsb = $&worst"
+echo "outer_code_error_lsb = $&outer"
+echo "offset_lsb = $&offset"
+echo "gain_error_pct = $&gain"
+echo "top_p_max_v = $&top_p_max"
+echo "top_p_min_v = $&top_p_min"
+echo "top_n_max_v = $&top_n_max"
+echo "top_n_min_v = $&top_n_min"
+echo "xl_p_max_v = $&xl_p_max"
+echo "xl_p_min_v = $&xl_p_min"
+echo "xl_n_max_v = $&xl_n_max"
+echo "xl_n_min_v = $&xl_n_min"
+.endc
+.end

@@ -1,0 +1,160 @@
+* bootstrap switch and XL reset testbench
+.include $ROOT/blocks/cdac_half.sp
+
+* SUPPLIES
+* Both rails ramp from 0 V, so the boost capacitor starts empty and the first pulse
+* comes one clock after the ramp.
+VVSS vss 0 0
+VDDSRC vdd_src 0 PWL(0 0 10n {vdd})
+RVDD vdd_src vdd_l 1
+LVDD vdd_l vdd 1n
+CVDD vdd vss 100p
+VREFSRC vref_src 0 PWL(0 0 10n {vref})
+RVREF vref_src vref_l 10
+LVREF vref_l vrefc 1n
+CVREF vrefc vss 100p
+
+* SAMPLE
+VCLK clk 0 PULSE(0 {vdd} 52n 1n 1n 82n 500n)
+RCLK clk clk_in 50
+XBUF sample clk_in vdd vss sg13g2_buf_4
+
+* RON PROBE SIDE (N)
+* The probe pulls a steady 140 uA through the closed switch, so Ron is the drop across
+* it over the probe current. The probe sits 0.2 V from the source towards mid-scale,
+* and the source is offset by 0.05 V so that the switch is centred on each level.
+VLEVEL level 0 PWL(0n 0 10n 0.1 352n 0.1 353n 0.25 852n 0.25 853n 0.4 1352n 0.4 1353n 0.65 1852n 0.65 1853n 0.8 2352n 0.8 2353n 0.95 2852n 0.95 2853n 1.1)
+RLEVEL level inr 300
+VPROBE probe 0 PWL(0n 0 10n 0.3 352n 0.3 353n 0.45 852n 0.45 853n 0.6 1352n 0.6 1353n 0.45 1852n 0.45 1853n 0.6 2352n 0.6 2353n 0.75 2852n 0.75 2853n 0.9)
+RPROBE probe topr 1k
+XSWR vdd vss sample inr topr bootstrap_sw
+XDACN topr xln vss vrefc vrefc vrefc vrefc bln bln bln bln bln vss cdac_half
+XRSTN vdd vss vrefc sample xln xl_reset
+
+* HOLD SIDE (P)
+VHOLD hold 0 PWL(0n 0 10n 0.6 352n 0.6 353n 1.05 852n 1.05 853n 0.15 1352n 0.15 1353n 0.6 1852n 0.6 1853n 1.05 2352n 1.05 2353n 0.15 2852n 0.15 2853n 0.6)
+RHOLD hold ins 300
+XSWS vdd vss sample ins tops bootstrap_sw
+XDACP tops xlp bm4 bm30 bm30 bm30 bm30 blp blp blp blp blp vss cdac_half
+XRSTP vdd vss vss sample xlp xl_reset
+
+* PLATE DRIVERS
+* TOP of the hold side is moved to about 0.13 V and 1.07 V while the switch is off, and
+* both XL nodes swing across their range as in a conversion.
+VDRM4 drive_m4 0 PWL(0n 0 172n 0 173n {vdd} 272n {vdd} 273n 0 672n 0 673n {vdd} 772n {vdd} 773n 0 1672n 0 1673n {vdd} 1772n {vdd} 1773n 0 2172n 0 2173n {vdd} 2272n {vdd} 2273n 0 3172n 0 3173n {vdd} 3272n {vdd} 3273n 0)
+VDRM30 drive_m30 0 PWL(0n {vdd} 312n {vdd} 313n 0 452n 0 453n {vdd} 1312n {vdd} 1313n 0 1452n 0 1453n {vdd} 1812n {vdd} 1813n 0 1952n 0 1953n {vdd} 2812n {vdd} 2813n 0 2952n 0 2953n {vdd} 3312n {vdd} 3313n 0 3452n 0 3453n {vdd})
+VDRLP drive_lp 0 PWL(0n {vdd} 202n {vdd} 203n 0 432n 0 433n {vdd} 702n {vdd} 703n 0 932n 0 933n {vdd} 1202n {vdd} 1203n 0 1432n 0 1433n {vdd} 1702n {vdd} 1703n 0 1932n 0 1933n {vdd} 2202n {vdd} 2203n 0 2432n 0 2433n {vdd} 2702n {vdd} 2703n 0 2932n 0 2933n {vdd} 3202n {vdd} 3203n 0 3432n 0 3433n {vdd})
+VDRLN drive_ln 0 PWL(0n 0 202n 0 203n {vdd} 432n {vdd} 433n 0 702n 0 703n {vdd} 932n {vdd} 933n 0 1202n 0 1203n {vdd} 1432n {vdd} 1433n 0 1702n 0 1703n {vdd} 1932n {vdd} 1933n 0 2202n 0 2203n {vdd} 2432n {vdd} 2433n 0 2702n 0 2703n {vdd} 2932n {vdd} 2933n 0 3202n 0 3203n {vdd} 3432n {vdd} 3433n 0)
+RDRM4 drive_m4 in_m4 50
+RDRM30 drive_m30 in_m30 50
+RDRLP drive_lp in_lp 50
+RDRLN drive_ln in_ln 50
+XDRM4 bm4 in_m4 vrefc vss sg13g2_inv_4
+XDRM30 bm30 in_m30 vrefc vss sg13g2_inv_4
+XDRLP blp in_lp vrefc vss sg13g2_inv_4
+XDRLN bln in_ln vrefc vss sg13g2_inv_4
+
+.option method=gear reltol=1e-4
+.save v(vdd) v(vss) v(vrefc) v(sample) v(inr) v(topr) v(probe) v(ins) v(tops) v(xln) v(xlp)
+.save v(xswr.sample_b) v(xswr.gate) v(xswr.boost) v(xswr.bottom) v(xswr.body) v(xswr.ctrl) v(xswr.mid)
+.save v(xsws.sample_b) v(xsws.gate) v(xsws.boost) v(xsws.bottom) v(xsws.body) v(xsws.ctrl) v(xsws.mid)
+.save v(xrstn.sample_b) v(xrstp.sample_b) v(xrstn.stack) v(xrstp.stack)
+
+.control
+tran 1n 3540n
+
+* SAMPLE WINDOWS
+let ron = vector(7) * 0 - 1000
+let boost = vector(7) * 0 - 1000
+let droop = vector(7) * 0 - 1000
+let xlerr = vector(7) * 0 - 1000
+let k = 0
+while k < 7
+  let t0 = 52e-9 + 500e-9 * k
+  let on = (time ge t0 + 76e-9) * (time le t0 + 81e-9)
+  let drop = mean((v(topr) - v(inr)) * on) / mean(on)
+  let iprobe = mean((v(probe) - v(topr)) * on) / mean(on) / 1000
+  let ron[k] = drop / iprobe
+  let boost[k] = mean((v(xswr.gate) - v(inr)) * on) / mean(on)
+  let errp = mean(v(xlp) * on) / mean(on)
+  let errn = mean((v(xln) - v(vrefc)) * on) / mean(on)
+  let xlerr[k] = 500 * (abs(errp) + abs(errn) + abs(abs(errp) - abs(errn)))
+  let early = (time ge t0 + 98e-9) * (time le t0 + 102e-9)
+  let late = (time ge t0 + 478e-9) * (time le t0 + 482e-9)
+  let droop[k] = 1000 * abs(mean(v(tops) * late) / mean(late) - mean(v(tops) * early) / mean(early))
+  let k = k + 1
+end
+let ron_max = vecmax(ron)
+let ron_min = vecmin(ron)
+let flatness = 100 * (ron_max / ron_min - 1)
+let boost_first = boost[0]
+let boost_last = boost[6]
+let droop_max = vecmax(droop)
+let xlerr_max = vecmax(xlerr)
+
+* DEVICE TERMINALS
+* Each group of four is one MOS as D G S B. The largest spread among the four nodes over
+* the run is the worst voltage between any two of its terminals.
+let vterm = -1
+let slot = 0
+foreach node
++ xswr.sample_b sample vss vss  xswr.sample_b sample vdd vdd
++ topr xswr.gate inr xswr.body  xswr.body xswr.gate inr xswr.body  xswr.body xswr.sample_b vss vss
++ xswr.boost xswr.gate vdd xswr.boost  xswr.bottom xswr.sample_b vss vss
++ inr xswr.gate xswr.bottom xswr.body  xswr.gate xswr.ctrl xswr.boost xswr.boost
++ inr sample xswr.bottom vss
++ xswr.ctrl sample xswr.bottom vss  xswr.ctrl sample vdd vdd
++ xswr.gate vdd xswr.mid xswr.mid  xswr.mid xswr.sample_b vss vss
++ xswr.mid xswr.sample_b vdd vdd
++ xsws.sample_b sample vss vss  xsws.sample_b sample vdd vdd
++ tops xsws.gate ins xsws.body  xsws.body xsws.gate ins xsws.body  xsws.body xsws.sample_b vss vss
++ xsws.boost xsws.gate vdd xsws.boost  xsws.bottom xsws.sample_b vss vss
++ ins xsws.gate xsws.bottom xsws.body  xsws.gate xsws.ctrl xsws.boost xsws.boost
++ ins sample xsws.bottom vss
++ xsws.ctrl sample xsws.bottom vss  xsws.ctrl sample vdd vdd
++ xsws.gate vdd xsws.mid xsws.mid  xsws.mid xsws.sample_b vss vss
++ xsws.mid xsws.sample_b vdd vdd
++ xrstn.sample_b sample vss vss  xrstn.sample_b sample vdd vdd
++ xln sample xrstn.stack vss  xrstn.stack sample vrefc vss  xln xrstn.sample_b vrefc vdd
++ xrstp.sample_b sample vss vss  xrstp.sample_b sample vdd vdd
++ xlp sample xrstp.stack vss  xrstp.stack sample vss vss  xlp xrstp.sample_b vss vdd
+  let slot = slot + 1
+  let points = 0
+  let points = length(v($node))
+  if points < 100
+    echo "bootstrap bench: no waveform for $node"
+    quit 1
+  end
+  if slot = 1
+    let high = v($node)
+    let low = v($node)
+  else
+    let high = (high + v($node) + abs(high - v($node))) / 2
+    let low = (low + v($node) - abs(low - v($node))) / 2
+  end
+  if slot = 4
+    let spread = vecmax(high - low)
+    if spread > vterm
+      let vterm = spread
+    end
+    let slot = 0
+  end
+end
+
+* FIGURES
+* A measurement that failed leaves -1000 or a NaN behind, so the deck stops instead.
+if (vecmin(ron) > -100) & (vecmin(boost) > -100) & (vecmin(droop) > -100) & (vecmin(xlerr) > -100) & (vterm > 0) & (ron_min > 0)
+  echo "ron_max_ohm = $&ron_max"
+  echo "ron_min_ohm = $&ron_min"
+  echo "ron_flatness_pct = $&flatness"
+  echo "vterm_max_v = $&vterm"
+  echo "boost_first_v = $&boost_first"
+  echo "boost_last_v = $&boost_last"
+  echo "hold_droop_mv = $&droop_max"
+  echo "xl_error_mv = $&xlerr_max"
+else
+  echo "bootstrap bench: a figure could not be measured"
+  quit 1
+end
+.endc
+.end

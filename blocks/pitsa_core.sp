@@ -1,0 +1,76 @@
+.subckt pitsa_side VDD VREF VSS HOLD SAMPLE IN TOP XL B9 B8 B7 B6 B5 B4 B3 B2 B1 B0
+XSW VDD VSS SAMPLE IN TOP bootstrap_sw
+XRST VDD VSS HOLD SAMPLE XL xl_reset
+XDAC TOP XL B9 B8 B7 B6 B5 B4 B3 B2 B1 B0 VSS cdac_half
+
+* ESTIMATED WIRE LOADS
+* Deleted once the array is drawn and extracted.
+XWTOP TOP VSS cparasitic c=20f  ; 100 um Metal4 strap to the switch and the preamp
+XWXL XL VSS cparasitic c=8f  ; 60 um strap from the LSB half to xl_reset
+XWB9 B9 VSS cparasitic c=40f  ; bottom-plate routes, longest for the 16-unit group
+XWB8 B8 VSS cparasitic c=20f
+XWB7 B7 VSS cparasitic c=10f
+XWB6 B6 VSS cparasitic c=6f
+XWB5 B5 VSS cparasitic c=4f
+XWB4 B4 VSS cparasitic c=40f
+XWB3 B3 VSS cparasitic c=20f
+XWB2 B2 VSS cparasitic c=10f
+XWB1 B1 VSS cparasitic c=6f
+XWB0 B0 VSS cparasitic c=4f
+.ends pitsa_side
+
+.subckt pitsa_core VDD VREF VSS INP INN SAMPLE_IN CMPCLK_IN CMPEN_IN
++ P9 P8 P7 P6 P5 P4 P3 P2 P1 P0 CMP
+
+* CONTROL BUFFERS
+XBSAMPLE sample SAMPLE_IN VDD VSS sg13g2_buf_4
+XBCMPCLK cmp_clk CMPCLK_IN VDD VSS sg13g2_buf_4
+XBCMPEN cmp_en CMPEN_IN VDD VSS sg13g2_buf_2
+XBCMP CMP q VDD VSS sg13g2_buf_1
+
+* DAC CODE TO DRIVERS
+* P side through inverters, N side through buffers, so that B_N is always the
+* complement of B_P with one cell in each path.
+XIP9 dp9 P9 VDD VSS sg13g2_inv_2
+XIP8 dp8 P8 VDD VSS sg13g2_inv_1
+XIP7 dp7 P7 VDD VSS sg13g2_inv_1
+XIP6 dp6 P6 VDD VSS sg13g2_inv_1
+XIP5 dp5 P5 VDD VSS sg13g2_inv_1
+XIP4 dp4 P4 VDD VSS sg13g2_inv_2
+XIP3 dp3 P3 VDD VSS sg13g2_inv_1
+XIP2 dp2 P2 VDD VSS sg13g2_inv_1
+XIP1 dp1 P1 VDD VSS sg13g2_inv_1
+XIP0 dp0 P0 VDD VSS sg13g2_inv_1
+XIN9 dn9 P9 VDD VSS sg13g2_buf_2
+XIN8 dn8 P8 VDD VSS sg13g2_buf_1
+XIN7 dn7 P7 VDD VSS sg13g2_buf_1
+XIN6 dn6 P6 VDD VSS sg13g2_buf_1
+XIN5 dn5 P5 VDD VSS sg13g2_buf_1
+XIN4 dn4 P4 VDD VSS sg13g2_buf_2
+XIN3 dn3 P3 VDD VSS sg13g2_buf_1
+XIN2 dn2 P2 VDD VSS sg13g2_buf_1
+XIN1 dn1 P1 VDD VSS sg13g2_buf_1
+XIN0 dn0 P0 VDD VSS sg13g2_buf_1
+
+XDRVP VREF VSS dp9 dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0
++ bp9 bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 cdac_driver
+XDRVN VREF VSS dn9 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0
++ bn9 bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0 cdac_driver
+
+* SIDES
+* xl_reset holds XL at the rail of its own LSB plates in the sampling code
+XSIDEP VDD VREF VSS VSS sample INP top_p xl_p bp9 bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 pitsa_side
+XSIDEN VDD VREF VSS VREF sample INN top_n xl_n bn9 bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0 pitsa_side
+
+* COMPARATOR
+XCMP VDD VSS cmp_en cmp_clk top_p top_n q qb comparator
+
+* CONTROL WIRE LOADS
+XWSAMPLE sample VSS cparasitic c=15f  ; 150 um to both switches and resets
+XWCMPCLK cmp_clk VSS cparasitic c=5f
+XWCMPEN cmp_en VSS cparasitic c=5f
+XWQ q VSS cparasitic c=3f
+
+* DECOUPLING
+XDECAP VDD VREF VSS decap
+.ends pitsa_core
