@@ -56,6 +56,14 @@ RINN inn_source inn 300
 .csparam tread = {tread}
 .csparam tstop = {tstop}
 .csparam vref = {vref}
+.csparam v0 = {v0}
+.csparam v1 = {v1}
+.csparam v2 = {v2}
+.csparam v3 = {v3}
+.csparam v4 = {v4}
+.csparam v5 = {v5}
+.csparam v6 = {v6}
+.csparam v7 = {v7}
 
 .option method=gear reltol=1e-4
 
@@ -81,28 +89,24 @@ while index < 8
   let index = index + 1
 end
 
-* ENDPOINT LINE
-let first = codes[0]
-let last = codes[7]
-let slope = (last - first)/7
-let worst = 0
-let index = 0
-while index < 8
-  let distance = abs(codes[index] - (first + slope*index))
-  if distance > worst
-    let worst = distance
-  end
-  let index = index + 1
-end
-let outer = abs(first - 57)
-if abs(last - 967) > outer
-  let outer = abs(last - 967)
-end
-if last <= first
-  let outer = 1024
-end
-let offset = (first + last)/2 - 511.5
-let gain = ((last - first)/(1.7/(2*vref)*1024) - 1)*100
+* CODES FOR THE ENDPOINT LINE
+* endpoint.py reads them after the run
+let code_0 = codes[0]
+let code_1 = codes[1]
+let code_2 = codes[2]
+let code_3 = codes[3]
+let code_4 = codes[4]
+let code_5 = codes[5]
+let code_6 = codes[6]
+let code_7 = codes[7]
+echo "$&v0 $&code_0" > codes.txt
+echo "$&v1 $&code_1" >> codes.txt
+echo "$&v2 $&code_2" >> codes.txt
+echo "$&v3 $&code_3" >> codes.txt
+echo "$&v4 $&code_4" >> codes.txt
+echo "$&v5 $&code_5" >> codes.txt
+echo "$&v6 $&code_6" >> codes.txt
+echo "$&v7 $&code_7" >> codes.txt
 
 * EXTREMES
 let tfrom = tsample
@@ -131,14 +135,6 @@ if top_p_min > 9 | top_n_min > 9 | xl_p_min > 9 | xl_n_min > 9
   quit 1
 end
 
-let code_0 = codes[0]
-let code_1 = codes[1]
-let code_2 = codes[2]
-let code_3 = codes[3]
-let code_4 = codes[4]
-let code_5 = codes[5]
-let code_6 = codes[6]
-let code_7 = codes[7]
 echo "code_0 = $&code_0"
 echo "code_1 = $&code_1"
 echo "code_2 = $&code_2"
@@ -147,10 +143,6 @@ echo "code_4 = $&code_4"
 echo "code_5 = $&code_5"
 echo "code_6 = $&code_6"
 echo "code_7 = $&code_7"
-echo "max_error_lsb = $&worst"
-echo "outer_code_error_lsb = $&outer"
-echo "offset_lsb = $&offset"
-echo "gain_error_pct = $&gain"
 echo "top_p_max_v = $&top_p_max"
 echo "top_p_min_v = $&top_p_min"
 echo "top_n_max_v = $&top_n_max"

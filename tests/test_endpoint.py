@@ -1,0 +1,120 @@
+import os
+import subprocess
+import sys
+import tempfile
+import unittest
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+ROOT = os.path.dirname(HERE)
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+
+import endpoint  # noqa: E402
+
+CASES = os.path.join(HERE, "cases")
+INPUTS = [-0.85 + k * 1.7 / 7 for k in range(8)]
+
+
+def points_from(codes):
+    return list(zip(INPUTS, codes))
+
+
+class EndpointLine(unittest.TestCase):
+
+    def test_straight_codes_have_no_error(self):
+        points = endpoint.read_codes(os.path.join(CASES, "codes_ideal.txt"))
+        figures = endpoint.endpoint_figures(points)
+        self.assertAlmostEqual(figures["max_error_lsb"], 0.0, places=3)
+        self.assertEqual(figures["outer_code_error_lsb"], 0)
+        self.assertAlmostEqual(figures["offset_lsb"], 0.5, places=6)
+
+    def test_gain_of_expected_range(self):
+        points = endpoint.read_codes(os.path.join(CASES, "codes_ideal.txt"))
+        figures = endpoint.endpoint_figures(points)
+        # 910 codes over 1.7 V against 870.4 for a 1 V reference
+        self.assertAlmostEqual(figures["gain_error_pct"], (910 / 870.4 - 1) * 100, places=6)
+        halved = endpoint.endpoint_figures(points, vref=0.5)
+        self.assertAlmostEqual(halved["gain_error_pct"], (910 / 1740.8 - 1) * 100, places=6)
+
+    def test_worst_point_in_either_place(self):
+        line = [57 + 130 * k for k in range(8)]
+        early = list(line)
+        early[2] += 3
+        early[5] -= 1
+        late = list(line)
+        late[2] -= 1
+        late[5] += 3
+        for codes in (early, late):
+            figures = endpoint.endpoint_figures(points_from(codes))
+            self.assertAlmostEqual(figures["max_error_lsb"], 3.0, places=6)
+
+    def test_error_is_taken_from_the_endpoint_line(self):
+        # A bowed transfer: the outer codes set the line, the middle misses it by 4
+        codes = [60, 190, 321, 452, 580, 708, 836, 964]
+        figures = endpoint.endpoint_figures(points_from(codes))
+        line = [60 + (964 - 60) / 7 * k for k in range(8)]
+        expected = max(abs(c - l) for c, l in zip(codes, line))
+        self.assertAlmostEqual(figures["max_error_lsb"], expected, places=6)
+
+    def test_outer_codes_checked_on_both_ends(self):
+        low = [17 + 130 * k for k in range(7)] + [967]
+        high = [57 + 130 * k for k in range(7)] + [1007]
+        self.assertEqual(endpoint.endpoint_figures(points_from(low))["outer_code_error_lsb"], 40)
+        self.assertEqual(endpoint.endpoint_figures(points_from(high))["outer_code_error_lsb"], 40)
+
+    def test_stuck_converter_fails_the_outer_codes(self):
+        figures = endpoint.endpoint_figures(points_from([0] * 8))
+        self.assertEqual(figures["max_error_lsb"], 0.0)
+        self.assertEqual(figures["outer_code_error_lsb"], endpoint.FOLDED_ERROR)
+
+    def test_reversed_converter_fails_the_outer_codes(self):
+        codes = [967 - 130 * k for k in range(8)]
+        figures = endpoint.endpoint_figures(points_from(codes))
+        self.assertEqual(figures["outer_code_error_lsb"], endpoint.FOLDED_ERROR)
+
+
+class CodesFile(unittest.TestCase):
+
+    def test_truncated_file_fails(self):
+        with self.assertRaises(endpoint.CodesError):
+            endpoint.read_codes(os.path.join(CASES, "codes_truncated.txt"))
+
+    def test_garbled_file_fails(self):
+        with self.assertRaises(endpoint.CodesError):
+            endpoint.read_codes(os.path.join(CASES, "codes_garbled.txt"))
+
+    def test_missing_file_fails(self):
+        with self.assertRaises(endpoint.CodesError):
+            endpoint.read_codes(os.path.join(CASES, "no_such_file.txt"))
+
+    def test_code_out_of_range_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = os.path.join(folder, "codes.txt")
+            with open(path, "w") as handle:
+                for vin, code in points_from([57 + 130 * k for k in range(7)] + [1024]):
+                    handle.write(f"{vin} {code}\n")
+            with self.assertRaises(endpoint.CodesError):
+                endpoint.read_codes(path)
+
+    def test_script_exits_nonzero_and_prints_no_figure(self):
+        with tempfile.TemporaryDirectory() as folder:
+            environment = dict(os.environ, SIGNOFF_DIR=folder)
+            result = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "endpoint.py")],
+                                    env=environment, capture_output=True, text=True)
+        self.assertNotEqual(result.returncode, 0)
+        self.assertNotIn("=", result.stdout)
+
+    def test_script_prints_figures(self):
+        with tempfile.TemporaryDirectory() as folder:
+            with open(os.path.join(CASES, "codes_ideal.txt")) as source:
+                text = source.read()
+            with open(os.path.join(folder, "codes.txt"), "w") as handle:
+                handle.write(text)
+            environment = dict(os.environ, SIGNOFF_DIR=folder)
+            result = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "endpoint.py")],
+                                    env=environment, capture_output=True, text=True)
+        self.assertEqual(result.returncode, 0)
+        self.assertRegex(result.stdout, r"max_error_lsb = 0\.000\d\n")
+
+
+if __name__ == "__main__":
+    unittest.main()
