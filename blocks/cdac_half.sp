@@ -70,8 +70,9 @@ XLDM XL VSS cap_cmim w=7u l=7u  ; dummy LSB, makes C_L 32 units
 
 * ATTENUATION CAPACITOR
 * Sized by ca_sizing.py as C_L/31 with C_L = 32 Cu chi + C_pL. The MIM part is
-* 32/31 of a unit so that it tracks the cap corners with the units; the metal
-* part carries the fixed wiring share and stays put over corners.
+* 32/31 of a unit so that it tracks the units over the cap corners. The metal
+* part carries the fixed wiring share. Note that the kit's cparasitic scales
+* with the cap corner too, so only the drawn array shows the split.
 XCA TOP XL cap_cmim w=7.113u l=7.113u
 XCAF TOP XL cparasitic c=1.013f  ; metal finger part
 
