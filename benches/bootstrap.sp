@@ -8,11 +8,10 @@ VVSS vss 0 0
 VDDSRC vdd_src 0 PWL(0 0 10n {vdd})
 RVDD vdd_src vdd_l 1
 LVDD vdd_l vdd 1n
-CVDD vdd vss 100p
+XDECAP vdd vrefc vss decap
 VREFSRC vref_src 0 PWL(0 0 10n {vref})
 RVREF vref_src vref_l 10
 LVREF vref_l vrefc 1n
-CVREF vrefc vss 100p
 
 * SAMPLE
 VCLK clk 0 PULSE(0 {vdd} 52n 1n 1n 82n 500n)

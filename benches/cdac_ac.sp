@@ -27,8 +27,10 @@ VBHI bhi 0 {vref}
 
 * TOP DRIVEN, XL FLOATING
 * XL has no source here. xl_reset is off, and its HOLD port at VSS sets the DC level of XL
-* through leakage, as it does in the hold phase.
+* through leakage, as it does in the hold phase. A 1 Gohm bias makes the operating point
+* solvable at slow_cold and loads XL by under 1e-4 of its admittance at 1 MHz.
 VTOP1 top1 0 dc 0.6 ac 1
+RXL1 xl1 0 1G
 XSIDE1 vdd vref 0 0 sample in top1 xl1 bhi 0 0 0 0 0 0 0 0 0 pitsa_side
 XCMP1 vdd 0 en clk top1 inn q1 qb1 comparator
 XBQ1 qbuf1 q1 vdd 0 sg13g2_buf_1
@@ -37,6 +39,7 @@ XBQ1 qbuf1 q1 vdd 0 sg13g2_buf_1
 VTOP2 top2 0 dc 0.6 ac 0
 VBALLHI b9all 0 dc {vref} ac 1
 VBALLLO ball 0 dc 0 ac 1
+RXL2 xl2 0 1G
 XSIDE2 vdd vref 0 0 sample in top2 xl2 b9all ball ball ball ball ball ball ball ball ball pitsa_side
 XCMP2 vdd 0 en clk top2 inn q2 qb2 comparator
 XBQ2 qbuf2 q2 vdd 0 sg13g2_buf_1
@@ -78,6 +81,11 @@ XDAC7 artop arxl arbm4 arbm arbm arbm arbm 0 0 0 0 0 0 cdac_half
 VUNIT unitbot 0 dc 0 ac 1
 VUNITTOP unittop 0 dc 0 ac 0
 XUNIT8 unittop unitbot cap_cmim w=7u l=7u
+
+* STARTING POINT
+* The hold latches are bistable, so the operating point starts from a chosen state
+.nodeset v(q1)=0 v(qb1)={vdd} v(q2)=0 v(qb2)={vdd} v(q3)=0 v(qb3)={vdd}
+.nodeset v(q4)=0 v(qb4)={vdd} v(q5)=0 v(qb5)={vdd}
 
 .control
 set failed = 0

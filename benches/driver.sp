@@ -14,7 +14,8 @@ XDECAP VDD VREF 0 decap
 * conversion as the N side sees it, one DAC move a 41.67 ns cycle. The codes hold
 * the MSB move in both directions, the BM0 to BL4 move across the halves and the
 * BL4 to BL3 move within the LSB half. Each source is the controller bit, so the
-* kit inverter gives D = NOT bit.
+* kit inverter gives D = NOT bit. The sources and the two compose lines below
+* are written by driver_sources.py.
 VA9 A9S 0 pwl(0 {vdd} 145n {vdd} 146n 0 520n 0 521n {vdd} 561.667n {vdd} 562.667n 0 686.667n 0 687.667n {vdd} 1061.667n {vdd} 1062.667n 0)
 RA9 A9S A9 50
 XI9 D9 A9 VDD 0 sg13g2_inv_1
