@@ -15,7 +15,7 @@ $(COSIM): $(RTL)
 	iverilog -g2012 -Wall -o $@ -s sar_cosim $(RTL)
 
 adc_dc: rtl
-	signoff sim signoff/pitsa.toml adc_dc --corner tt
+	signoff sim signoff/pitsa.toml adc_dc --corner tt --samples 0
 
 test: rtl
 	$(PYTHON) -m unittest discover -s tests -v

@@ -65,7 +65,7 @@ RINN inn_source inn 300
 .csparam v6 = {v6}
 .csparam v7 = {v7}
 
-.option method=gear reltol=1e-4
+.option method=gear
 
 .control
 save v(code) v(valid) v(xcore.top_p) v(xcore.top_n) v(xcore.xl_p) v(xcore.xl_n)

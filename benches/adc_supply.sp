@@ -8,7 +8,8 @@ PITSA code shift under a 40 mVpp square wave on VDD
 * during tracking, puts two edges by the sampling instant (offsets early and
 * late) and one edge a fixed lead ahead of each of the ten comparisons, then
 * steps out after the result is taken. polarity = 1 makes the early edge fall.
-* tcell is the delay from the clock pad to SAMPLE and CMP_CLK (1.4 ns at tt).
+* tcell is the delay from the clock pad to SAMPLE and CMP_CLK, 1.3 to 1.6 ns
+* over the corners.
 .param tcell = 1.4n
 .subckt supply_burst plus minus tbegin=0 polarity=1 early=0 late=6n lead=1n
 .param swing = {20m*polarity}
@@ -90,11 +91,12 @@ RINN inn_source inn 300
 .param tread = {10.5n + 16.5*tclk + 20n}
 .param tstop = {tread + 14*tconv + 5n}
 
+.csparam tclk = {tclk}
 .csparam tconv = {tconv}
 .csparam tread = {tread}
 .csparam tstop = {tstop}
 
-.option method=gear reltol=1e-4
+.option method=gear
 
 .control
 save v(code) v(vdd)
@@ -154,18 +156,26 @@ while input < 3
 end
 
 * ON-CHIP RIPPLE
-* Peak to peak on the decap through phase 1 of the 512 input
-let tfrom = 6*tconv
-let tto = 7*tconv
-let vdd_max = -99
-let vdd_min = 99
-meas tran vdd_max max v(vdd) from=$&tfrom to=$&tto > /dev/null
-meas tran vdd_min min v(vdd) from=$&tfrom to=$&tto > /dev/null
-if vdd_max < -9 | vdd_min > 9
-  echo "error: supply ripple not measured"
-  quit 1
+* Peak to peak on the decap from just before sampling to the last decision,
+* clean and in phase 1, both at the 512 input
+let ripple = vector(2)
+let window = 0
+while window < 2
+  let tfrom = (5 + window)*tconv + 6*tclk
+  let tto = tfrom + 10.5*tclk
+  let vdd_max = -99
+  let vdd_min = 99
+  meas tran vdd_max max v(vdd) from=$&tfrom to=$&tto > /dev/null
+  meas tran vdd_min min v(vdd) from=$&tfrom to=$&tto > /dev/null
+  if vdd_max < -9 | vdd_min > 9
+    echo "error: supply ripple not measured"
+    quit 1
+  end
+  let ripple[window] = (vdd_max - vdd_min)*1000
+  let window = window + 1
 end
-let ripple = (vdd_max - vdd_min)*1000
+let ripple_clean = ripple[0]
+let ripple_wave = ripple[1]
 
 let clean_508 = clean[0]
 let clean_512 = clean[1]
@@ -182,6 +192,7 @@ echo "worst_code_516 = $&worst_516"
 echo "worst_phase = $&worst_phase"
 echo "code_shift_lsb = $&shift"
 echo "reference_code_error_lsb = $&reference_error"
-echo "vdd_ripple_mv = $&ripple"
+echo "vdd_ripple_clean_mv = $&ripple_clean"
+echo "vdd_ripple_mv = $&ripple_wave"
 .endc
 .end

@@ -130,4 +130,8 @@ A second reading of the plan found three more cases. All three held.
      - ``adc_supply`` converts three inputs around mid-scale and steps the wave's
        edges across the sampling instant and every comparison, in both polarities,
        and prints the largest shift.
-     - ``adc_supply`` (rows ``supply_square_wave`` and ``supply_reference``).
+     - ``adc_supply`` (rows ``supply_square_wave`` and ``supply_reference``). On
+       the schematic without mismatch the two sides are alike, so a supply step is
+       common mode and no code moved, even with a 150 mV wave in a scratch run.
+       The mismatch and extracted runs are the ones that can show a shift. The
+       supply row is not yet run with mismatch samples.

@@ -50,7 +50,42 @@ All figures come from `signoff run signoff/pitsa.toml` on the schematic (no bloc
 is drawn yet). The model rows, the logic rows and the drawn array are not built
 yet and stand in `signoff/pending`, which CI prints.
 
-RESULTS_TABLE
+| row | limit | figure | corner | source | run |
+|---|---|---|---|---|---|
+| eight_inputs_typical | at most 2 LSB | 0.71 LSB | tt | schematic | `adc_dc` |
+| eight_inputs | at most 4 LSB | 1.29 LSB (worst) | fast_hot | schematic | `adc_dc` |
+| eight_inputs_mismatch | at most 4 LSB | 1.43 LSB (worst of 5 seeds) | tt | schematic | `adc_dc` |
+| endpoint_codes (own) | at most 40 LSB | 14 LSB | fast_hot | schematic | `adc_dc` |
+| supply_square_wave | at most 1 LSB | 0 LSB at every corner |  | schematic | `adc_supply` |
+| startup | at most 1 LSB | 0 LSB at every corner |  | schematic | `adc_powerup` |
+| cpm_ratio | at most 0.08 | 0.0298 | fast_hot | schematic | `cdac_ac` |
+| power | at most 400 uW | pending, analog part 80.5 uW | tt | schematic | `adc_power` |
+| dnl_systematic, inl_systematic, dnl_mismatch_3sigma, model_agreement | 0.5, 1, 1, 0.15 LSB | pending, no model yet | | model | |
+| sndr_nyquist (stretch) | at least 58 dB | pending, no model yet | | model | |
+| logic_bench, logic_reset, slack and routing rows | 0 | pending, not built yet | | | |
+
+The converter codes at tt are 68, 194, 321, 448, 575, 702, 829 and 955 for the
+eight inputs from -0.85 to +0.85 V, with an offset of 0 LSB and a gain error of
++1.9% against a 1.0 V reference (`adc_dc`, schematic).
+
+The block benches hold their own rows at every corner (schematic, `signoff run`):
+
+| row | limit | worst figure | corner | run |
+|---|---|---|---|---|
+| ron | at most 300 ohm | 151 ohm | slow_cold | `bootstrap` |
+| ron_flatness | at most 20% | 5.0% | slow_cold | `bootstrap` |
+| device_voltage | at most 1.5 V | 1.416 V | fast_hot | `bootstrap` |
+| resolve_time | at most 5 ns | 0.66 ns | slow_cold | `comparator` |
+| preamp_gain_low, preamp_gain_high | 4 to 5 | 4.52 to 4.70 | | `comparator` |
+| preamp_input_capacitance | at most 50 fF | 27.6 fF | fast_hot | `comparator` |
+| comparator_noise (estimate from .noise) | at most 300 uV | 260 uV | fast_hot | `comparator` |
+| driver_settling | at most 15 ns | 6.6 ns | slow_cold | `driver` |
+| reference_error | at most 0.25 LSB | 0.0001 LSB | fast_hot | `driver` |
+
+The loaded array at tt gives C_dac = 2402 fF, C_pM = 68.9 fF (comparator 16.7,
+switch 3.9, array wiring 25.0, routes and the rest 23.3), Cu = 75.1 fF,
+Ca = 78.6 fF and C_pL = 31.8 fF (`cdac_ac`, schematic). Ca matches
+(32 Cu + C_pL)/31 within 0.03 fF at every corner.
 
 ## Set-up
 
@@ -68,7 +103,7 @@ make test       # the project's own tests
 configuration in `signoff/`. It fails on SIGNOFF FAIL or ERROR.
 
 One `adc_dc` run at tt (eight conversions, about 4.2 us of the whole converter)
-takes CPU_SECONDS CPU seconds on this machine, measured with `time` around
+takes 88 CPU seconds on this machine, measured with `time` around
 `signoff sim signoff/pitsa.toml adc_dc --corner tt --samples 0`.
 
 ## Files

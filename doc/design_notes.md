@@ -66,3 +66,15 @@ fix that is in the design now.
   hold-state copies has no DC path but leakage, and gmin and source stepping
   failed. A 1 Gohm bias on those XL nodes (under 1e-4 of the array's admittance at
   1 MHz) and node sets on the bistable hold latches give a true operating point.
+- **Square wave applied with the wrong sign.** The series burst sources of
+  `adc_supply` were first wired with the wave reversed, so the phase table named
+  the wrong polarity. Their node order was swapped and the run repeated.
+- **Clean ripple window overlapped the previous burst.** The window now runs from
+  about 10 ns before sampling to the last decision of a clean conversion.
+
+## Run time
+
+- **One eight-input run took 194 CPU seconds at tt**, over the plan's three CPU
+  minutes, with `reltol=1e-4`. With the default `reltol` (1e-3) and gear
+  integration it takes 88 s and gives the same eight codes, with the TOP and XL
+  extremes within 4 mV. The converter benches use the default tolerance.
