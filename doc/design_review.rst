@@ -133,5 +133,5 @@ A second reading of the plan found three more cases. All three held.
      - ``adc_supply`` (rows ``supply_square_wave`` and ``supply_reference``). On
        the schematic without mismatch the two sides are alike, so a supply step is
        common mode and no code moved, even with a 150 mV wave in a scratch run.
-       The mismatch and extracted runs are the ones that can show a shift. The
-       supply row is not yet run with mismatch samples.
+       Row ``supply_square_wave_mismatch`` runs the same bench with five fixed
+       mismatch seeds at tt, where the largest shift is 1 LSB.

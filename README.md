@@ -47,7 +47,8 @@ carries the estimated wire loads as kit `cparasitic` elements.
 ## Results
 
 All figures come from `signoff run signoff/pitsa.toml` on the schematic (no block
-is drawn yet). The model rows, the logic rows and the drawn array are not built
+is drawn yet). Rows marked own are the project's additions in
+`signoff/pitsa.toml`. The model rows, the logic rows and the drawn array are not built
 yet and stand in `signoff/pending`, which CI prints.
 
 | row | limit | figure | corner | source | run |
@@ -57,7 +58,10 @@ yet and stand in `signoff/pending`, which CI prints.
 | eight_inputs_mismatch | at most 4 LSB | 1.43 LSB (worst of 5 seeds) | tt | schematic | `adc_dc` |
 | endpoint_codes (own) | at most 40 LSB | 14 LSB | fast_hot | schematic | `adc_dc` |
 | supply_square_wave | at most 1 LSB | 0 LSB at every corner |  | schematic | `adc_supply` |
+| supply_square_wave_mismatch (own) | at most 1 LSB | 1 LSB (worst of 5 seeds) | tt | schematic | `adc_supply` |
+| supply_reference (own) | at most 8 LSB | 0 LSB | every corner | schematic | `adc_supply` |
 | startup | at most 1 LSB | 0 LSB at every corner |  | schematic | `adc_powerup` |
+| startup_reference (own) | at most 40 LSB | 4.6 LSB | fast_hot | schematic | `adc_powerup` |
 | cpm_ratio | at most 0.08 | 0.0298 | fast_hot | schematic | `cdac_ac` |
 | power | at most 400 uW | pending, analog part 80.5 uW | tt | schematic | `adc_power` |
 | dnl_systematic, inl_systematic, dnl_mismatch_3sigma, model_agreement | 0.5, 1, 1, 0.15 LSB | pending, no model yet | | model | |
