@@ -54,16 +54,16 @@ yet and stand in `signoff/pending`, which CI prints.
 | row | limit | figure | corner | source | run |
 |---|---|---|---|---|---|
 | eight_inputs_typical | at most 2 LSB | 0.71 LSB | tt | schematic | `adc_dc` |
-| eight_inputs | at most 4 LSB | 1.29 LSB (worst) | fast_hot | schematic | `adc_dc` |
+| eight_inputs | at most 4 LSB | 1.00 LSB (worst) | slow_cold | schematic | `adc_dc` |
 | eight_inputs_mismatch | at most 4 LSB | 1.43 LSB (worst of 5 seeds) | tt | schematic | `adc_dc` |
 | endpoint_codes (own) | at most 40 LSB | 14 LSB | fast_hot | schematic | `adc_dc` |
 | supply_square_wave | at most 1 LSB | 0 LSB at every corner |  | schematic | `adc_supply` |
 | supply_square_wave_mismatch (own) | at most 1 LSB | 1 LSB (worst of 5 seeds) | tt | schematic | `adc_supply` |
 | supply_reference (own) | at most 8 LSB | 0 LSB | every corner | schematic | `adc_supply` |
 | startup | at most 1 LSB | 0 LSB at every corner |  | schematic | `adc_powerup` |
-| startup_reference (own) | at most 40 LSB | 4.6 LSB | fast_hot | schematic | `adc_powerup` |
+| startup_reference (own) | at most 40 LSB | 5.1 LSB | fast_hot | schematic | `adc_powerup` |
 | cpm_ratio | at most 0.08 | 0.0298 | fast_hot | schematic | `cdac_ac` |
-| power | at most 400 uW | pending, analog part 80.5 uW | tt | schematic | `adc_power` |
+| power | at most 400 uW | pending, analog part 80.7 uW | tt | schematic | `adc_power` |
 | dnl_systematic, inl_systematic, dnl_mismatch_3sigma, model_agreement | 0.5, 1, 1, 0.15 LSB | pending, no model yet | | model | |
 | sndr_nyquist (stretch) | at least 58 dB | pending, no model yet | | model | |
 | logic_bench, logic_reset, slack and routing rows | 0 | pending, not built yet | | | |
@@ -78,7 +78,7 @@ The block benches hold their own rows at every corner (schematic, `signoff run`)
 |---|---|---|---|---|
 | ron | at most 300 ohm | 151 ohm | slow_cold | `bootstrap` |
 | ron_flatness | at most 20% | 5.0% | slow_cold | `bootstrap` |
-| device_voltage | at most 1.5 V | 1.416 V | fast_hot | `bootstrap` |
+| device_voltage | at most 1.5 V | 1.411 V | fast_hot | `bootstrap` |
 | resolve_time | at most 5 ns | 0.66 ns | slow_cold | `comparator` |
 | preamp_gain_low, preamp_gain_high | 4 to 5 | 4.52 to 4.70 | | `comparator` |
 | preamp_input_capacitance | at most 50 fF | 27.6 fF | fast_hot | `comparator` |
@@ -104,7 +104,8 @@ make test       # the project's own tests
 ```
 
 `.ci/run` builds everything, runs `make test` and then `signoff run` on each
-configuration in `signoff/`. It fails on SIGNOFF FAIL or ERROR.
+configuration in `signoff/`. It fails on SIGNOFF FAIL or ERROR. On a clean clone
+it took 6.5 minutes on 8 cores (39 CPU minutes).
 
 One `adc_dc` run at tt (eight conversions, about 4.2 us of the whole converter)
 takes 88 CPU seconds on this machine, measured with `time` around
