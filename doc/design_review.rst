@@ -76,7 +76,8 @@ covers each today. A finding whose run does not exist yet says so.
      - A forced 50 ps step takes one run to about 6 CPU minutes, and 1 nH on VDD
        with under 1 pF rings at 5 to 9 GHz.
      - Minor
-     - Natural time steps (0.2 ns print step, no step limit below 1 ns) and
+     - Natural time steps (the converter benches limit the step to 1 ns, the
+       block benches to no less than 0.1 ns) and
        100 pF of MOS decap on VDD.
      - The README records the CPU seconds of one ``adc_dc`` run at tt.
    * - R9
@@ -120,7 +121,8 @@ A second reading of the plan found three more cases. All three held.
        gives 511 in place of 515.
      - Serious
      - SAMPLE now falls on the falling clock edge inside cycle 1, 20.8 ns before
-       the first comparison. Tracking keeps about 62 ns.
+       the first comparison. SAMPLE rises on the falling edge in cycle 11, so
+       tracking keeps two clocks (83 ns).
      - ``rtl/sar_ctrl.sv``. The self-checking logic bench that will hold the
        timing is not built yet.
    * - C3

@@ -71,6 +71,9 @@ fix that is in the design now.
   the wrong polarity. Their node order was swapped and the run repeated.
 - **Clean ripple window overlapped the previous burst.** The window now runs from
   about 10 ns before sampling to the last decision of a clean conversion.
+- **First start-up code one LSB off at 0.300 V.** The input sat on the 668/669
+  edge at tt, and the looser solver tolerance alone gave 669 668 668 668. The
+  input moved to 0.301 V, off the edge, where all four codes agree.
 
 ## Run time
 
