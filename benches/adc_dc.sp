@@ -56,6 +56,7 @@ RINN inn_source inn 300
 .csparam tread = {tread}
 .csparam tstop = {tstop}
 .csparam vref = {vref}
+.csparam vsupply = {vdd}
 .csparam v0 = {v0}
 .csparam v1 = {v1}
 .csparam v2 = {v2}
@@ -65,10 +66,10 @@ RINN inn_source inn 300
 .csparam v6 = {v6}
 .csparam v7 = {v7}
 
-.option method=gear
+.option method=gear reltol=1e-4
 
 .control
-save v(code) v(valid) v(xcore.top_p) v(xcore.top_n) v(xcore.xl_p) v(xcore.xl_n)
+save v(code) v(valid) v(xcore.top_p) v(xcore.top_n) v(xcore.xl_p) v(xcore.xl_n) v(xcore.cmp_clk)
 tran 0.2n $&tstop 0 1n
 if length(time) = 0
   quit 1
@@ -135,6 +136,37 @@ if top_p_min > 9 | top_n_min > 9 | xl_p_min > 9 | xl_n_min > 9
   quit 1
 end
 
+* SAMPLED DIFFERENTIAL
+* The first comparison of a conversion comes before any DAC move, so TOP_P - TOP_N
+* there is the sample itself. It is held against the settled pin differential at
+* both outer inputs.
+let half_supply = vsupply/2
+let top_difference = v(xcore.top_p) - v(xcore.top_n)
+let sampled_error = vector(2)
+let outer = 0
+while outer < 2
+  let rise = 1 + 70*outer
+  let edge_time = -1
+  let sampled = 1e9
+  meas tran edge_time when v(xcore.cmp_clk)=$&half_supply rise=$&rise > /dev/null
+  meas tran sampled find top_difference at=$&edge_time > /dev/null
+  if edge_time < 0 | sampled > 1e8
+    echo "error: sampled differential not measured"
+    quit 1
+  end
+  if outer = 0
+    let sampled_error[0] = (sampled - v0)/(2*vref/1024)
+    let sampled_low_mv = 1000*sampled
+  else
+    let sampled_error[1] = (sampled - v7)/(2*vref/1024)
+    let sampled_high_mv = 1000*sampled
+  end
+  let outer = outer + 1
+end
+let sampled_error_low = sampled_error[0]
+let sampled_error_high = sampled_error[1]
+let sampled_error_max = vecmax(abs(sampled_error))
+
 echo "code_0 = $&code_0"
 echo "code_1 = $&code_1"
 echo "code_2 = $&code_2"
@@ -151,5 +183,12 @@ echo "xl_p_max_v = $&xl_p_max"
 echo "xl_p_min_v = $&xl_p_min"
 echo "xl_n_max_v = $&xl_n_max"
 echo "xl_n_min_v = $&xl_n_min"
+echo "sampled_low_mv = $&sampled_low_mv"
+echo "sampled_high_mv = $&sampled_high_mv"
+echo "sampled_error_low_lsb = $&sampled_error_low"
+echo "sampled_error_high_lsb = $&sampled_error_high"
+echo "sampled_error_lsb = $&sampled_error_max"
+let residue_expected = 80
 .endc
+.include $ROOT/benches/residue.inc
 .end

@@ -33,7 +33,7 @@ RINN inn_source inn 300
 .csparam vdd = {vdd}
 .csparam vref = {vref}
 
-.option method=gear
+.option method=gear reltol=1e-4
 
 .control
 save i(VDD) i(VREF) v(code)

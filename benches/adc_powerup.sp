@@ -38,11 +38,13 @@ RINN inn_source inn 300
 .csparam tread = {tread}
 .csparam tstop = {tstop}
 .csparam vin = {vin}
+.csparam vref = {vref}
+.csparam vsupply = {vdd}
 
-.option method=gear
+.option method=gear reltol=1e-4
 
 .control
-save v(code)
+save v(code) v(xcore.top_p) v(xcore.top_n) v(xcore.cmp_clk)
 tran 0.2n $&tstop 0 1n
 if length(time) = 0
   quit 1
@@ -80,5 +82,7 @@ echo "code_3 = $&code_3"
 echo "code_4 = $&code_4"
 echo "first_code_shift_lsb = $&shift"
 echo "reference_code_error_lsb = $&reference_error"
+let residue_expected = 40
 .endc
+.include $ROOT/benches/residue.inc
 .end

@@ -95,11 +95,13 @@ RINN inn_source inn 300
 .csparam tconv = {tconv}
 .csparam tread = {tread}
 .csparam tstop = {tstop}
+.csparam vref = {vref}
+.csparam vsupply = {vdd}
 
-.option method=gear
+.option method=gear reltol=1e-4
 
 .control
-save v(code) v(vdd)
+save v(code) v(vdd) v(xcore.top_p) v(xcore.top_n) v(xcore.cmp_clk)
 tran 0.2n $&tstop 0 1n
 if length(time) = 0
   quit 1
@@ -194,5 +196,7 @@ echo "code_shift_lsb = $&shift"
 echo "reference_code_error_lsb = $&reference_error"
 echo "vdd_ripple_clean_mv = $&ripple_clean"
 echo "vdd_ripple_mv = $&ripple_wave"
+let residue_expected = 150
 .endc
+.include $ROOT/benches/residue.inc
 .end

@@ -159,6 +159,13 @@ let ca_ff = 1e15*m_ca
 let cpl_ff = 1e15*(m_cxl - m_clsb - m_cbl0 - m_ca)
 let chi = m_cbl0/m_cbare
 
+* CA RESIDUAL
+* C_L is everything on XL but Ca. A Ca short of C_L/31 gives a positive step
+* at each MSB-half transition.
+let cl_ff = 1e15*(m_cxl - m_ca)
+let ca_dnl_signed = 31*(cl_ff - 31*ca_ff)/(cl_ff + ca_ff)
+let ca_dnl_lsb = abs(ca_dnl_signed)
+
 if cpm_ff <= 0 or cpl_ff <= 0
   echo "error: a parasitic came out negative"
   quit 1
@@ -176,6 +183,9 @@ set cu_ff = "$&cu_ff"
 set ca_ff = "$&ca_ff"
 set cpl_ff = "$&cpl_ff"
 set chi = "$&chi"
+set cl_ff = "$&cl_ff"
+set ca_dnl_signed = "$&ca_dnl_signed"
+set ca_dnl_lsb = "$&ca_dnl_lsb"
 echo "cdac_ff = $cdac_ff"
 echo "cpm_ff = $cpm_ff"
 echo "cpm_ratio = $cpm_ratio"
@@ -187,6 +197,9 @@ echo "cu_ff = $cu_ff"
 echo "ca_ff = $ca_ff"
 echo "cpl_ff = $cpl_ff"
 echo "chi = $chi"
+echo "cl_ff = $cl_ff"
+echo "ca_dnl_signed_lsb = $ca_dnl_signed"
+echo "ca_dnl_lsb = $ca_dnl_lsb"
 quit 0
 .endc
 .end

@@ -1,19 +1,31 @@
 #!/usr/bin/env python3
 import math
+import sys
 
 # CAP_CMIM
 AREA_FF_PER_UM2 = 1.5
 PERIMETER_FF_PER_UM = 0.04
 UNIT_SIDE_UM = 7.0
+GRID_UM = 0.005
+FINGER_GRID_UM = 0.01  # the finger is centred on the spine, so both ends stay on the 5 nm grid
 
-# ESTIMATED PARASITICS (fF)
-UNIT_PARALLEL_FF = 0.5        # top-plate strap over its own bottom plate, per unit
-CPL_TERMS_FF = {
-    "lsb top-plate wiring": 20.0,  # 32 units at about 0.6 fF
-    "xl_reset drains": 2.0,        # one NMOS and one PMOS drain, 0.5 x 0.3 um
-    "xl route": 8.0,               # 60 um of Metal4 strap to the switch
-    "ca bottom plate": 1.5,        # Metal5 plate of Ca to substrate
-}
+# METAL PART OF CA
+# A TopMetal1 finger of TOP beside the XL spine. Extracted on the array alone
+# with fingers of 0 to 25 um it adds 0.0856 fF/um. The layout accepts no
+# finger, or 1.64 to 27.14 um.
+FINGER_FF_PER_UM = 0.0856
+FINGER_RANGE_UM = (1.64, 27.14)
+CONVERGED_FF = 0.02  # about 0.008 LSB of Ca step, below the extraction's own spread
+
+# LAYOUT ITERATIONS
+# Finger drawn, then what cdac_ac measured on the extracted array with its
+# loads at tt: Cu with its parallel parasitic, C_pL, C_L and all TOP-to-XL
+# coupling (Ca). None marks an iteration not measured yet.
+ITERATIONS = [
+    # finger_um, cu_ff, cpl_ff, cl_ff, ca_ff
+    (10.0, 75.413, 38.698, 2451.2, 78.938),
+    (11.555, 75.413, 38.647, 2451.1, 79.069),
+]
 
 
 def mim_ff(width_um, length_um):
@@ -26,30 +38,46 @@ def square_side_for(target_ff):
     return (-b + math.sqrt(b * b + 4 * a * target_ff)) / (2 * a)
 
 
+def snap(value_um, grid_um=GRID_UM):
+    return round(value_um / grid_um) * grid_um
+
+
+def next_finger(finger_um, cl_ff, ca_ff):
+    # Binary weighting needs 31 Ca = C_L. The MIM part already tracks the
+    # units, so the whole error goes to the metal part.
+    error_ff = cl_ff / 31 - ca_ff
+    if abs(error_ff) < CONVERGED_FF:
+        return snap(finger_um, FINGER_GRID_UM), error_ff
+    finger = finger_um + error_ff / FINGER_FF_PER_UM
+    low, high = FINGER_RANGE_UM
+    if finger < low:
+        raise ValueError(f"finger of {finger:.2f} um is below {low} um: Ca is too large without it")
+    if finger > high:
+        raise ValueError(f"finger of {finger:.2f} um is beyond {high} um")
+    return snap(finger, FINGER_GRID_UM), error_ff
+
+
 def main():
-    cu = mim_ff(UNIT_SIDE_UM, UNIT_SIDE_UM)
-    chi = 1 + UNIT_PARALLEL_FF / cu
-    cpl = sum(CPL_TERMS_FF.values())
-    cl = 32 * cu * chi + cpl
-    ca = cl / 31
+    unit_mim = mim_ff(UNIT_SIDE_UM, UNIT_SIDE_UM)
+    side = snap(square_side_for(32 / 31 * unit_mim))
+    print("# Written by blocks/ca_sizing.py. Read by layout/cdac_half.py.")
+    print(f"unit_mim_ff = {unit_mim:.3f}")
+    print(f"ca_mim_ff = {mim_ff(side, side):.3f}  (32/31 of a unit would be {32 / 31 * unit_mim:.3f})")
+    print(f"ca_mim_side_um = {side:.3f}")
 
-    # MIM part tracks the units, metal part takes the fixed rest
-    ca_mim_target = 32 / 31 * cu
-    side = round(square_side_for(ca_mim_target), 3)
-    ca_mim = mim_ff(side, side)
-    ca_metal = ca - ca_mim - UNIT_PARALLEL_FF * ca_mim / cu
-
-    print(f"cu_ff = {cu:.3f}")
-    print(f"chi = {chi:.5f}")
-    for name, value in CPL_TERMS_FF.items():
-        print(f"cpl term {name}: {value:.2f} fF")
-    print(f"cpl_ff = {cpl:.2f}")
-    print(f"cl_ff = {cl:.2f}  (32 Cu chi + C_pL)")
-    print(f"ca_ff = {ca:.3f}  (C_L / 31; 32/31 Cu would be {32 / 31 * cu:.3f})")
-    print(f"ca mim side = {side:.3f} um  ({ca_mim:.3f} fF)")
-    print(f"ca parallel part = {UNIT_PARALLEL_FF * ca_mim / cu:.3f} fF")
-    print(f"ca metal part = {ca_metal:.3f} fF")
+    finger = ITERATIONS[0][0]
+    for number, (drawn, cu, cpl, cl, ca) in enumerate(ITERATIONS):
+        if cl is None:
+            print(f"# iteration {number}: finger {drawn:.3f} um, not measured yet")
+            finger = drawn
+            continue
+        finger, error = next_finger(drawn, cl, ca)
+        dnl = 31 * (cl - 31 * ca) / (cl + ca)
+        print(f"# iteration {number}: finger {drawn:.3f} um, Cu {cu:.2f} fF, C_pL {cpl:.2f} fF,"
+              f" C_L {cl:.2f} fF, Ca {ca:.3f} fF, C_L/31 - Ca {error:+.3f} fF, Ca step {dnl:+.3f} LSB")
+    print(f"ca_metal_length_um = {finger:.3f}")
+    return 0
 
 
 if __name__ == "__main__":
-    main()
+    sys.exit(main())

@@ -69,30 +69,8 @@ XL0A XL BL0 cap_cmim w=7u l=7u
 XLDM XL VSS cap_cmim w=7u l=7u  ; dummy LSB, makes C_L 32 units
 
 * ATTENUATION CAPACITOR
-* Sized by ca_sizing.py as C_L/31 with C_L = 32 Cu chi + C_pL. The MIM part is
-* 32/31 of a unit so that it tracks the units over the cap corners. The metal
-* part carries the fixed wiring share. Note that the kit's cparasitic scales
-* with the cap corner too, so only the drawn array shows the split.
-XCA TOP XL cap_cmim w=7.113u l=7.113u
-XCAF TOP XL cparasitic c=1.013f  ; metal finger part
-
-* UNIT PARALLEL PARASITIC
-* Top-plate strap over its own bottom plate, 0.5 fF a unit (chi = 1.0067)
-XPM4 TOP BM4 cparasitic c=8f
-XPM3 TOP BM3 cparasitic c=4f
-XPM2 TOP BM2 cparasitic c=2f
-XPM1 TOP BM1 cparasitic c=1f
-XPM0 TOP BM0 cparasitic c=0.5f
-XPL4 XL BL4 cparasitic c=8f
-XPL3 XL BL3 cparasitic c=4f
-XPL2 XL BL2 cparasitic c=2f
-XPL1 XL BL1 cparasitic c=1f
-XPL0 XL BL0 cparasitic c=0.5f
-XPLD XL VSS cparasitic c=0.5f
-XPCA TOP XL cparasitic c=0.516f
-
-* TOP-PLATE WIRING TO SUBSTRATE
-XWT TOP VSS cparasitic c=25f  ; 31 units at about 0.8 fF
-XWX XL VSS cparasitic c=20f  ; 32 units at about 0.6 fF
-XWC XL VSS cparasitic c=1.5f  ; Ca bottom plate
+* The MIM part is 32/31 of a unit, so it tracks the units over the cap corners.
+* The drawn metal part between the TOP and XL straps carries the fixed share of
+* C_L over 31. Both come from ca_sizing.py on the extracted array.
+XCA TOP XL cap_cmim w=7.115u l=7.115u
 .ends cdac_half
