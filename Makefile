@@ -6,7 +6,7 @@ RTL := rtl/sar_ctrl.sv rtl/sar_cosim.sv
 COSIM := $(BUILD)/rtl/sar_cosim.vvp
 GDS := $(BUILD)/gds/cdac_half.gds
 
-.PHONY: all rtl gds rules adc_dc test ci clean
+.PHONY: all rtl gds rules adc_dc crossings mismatch test ci clean
 
 all: rtl gds
 
@@ -31,6 +31,22 @@ rules: $(GDS)
 
 adc_dc: rtl gds
 	signoff sim signoff/pitsa.toml adc_dc --corner tt --samples 0
+
+# RUNS OUTSIDE CI
+# Each block's shortest bench at the crossings of the supply, temperature and
+# passive ranges, and the converter over 30 mismatch seeds at tt.
+CROSSING_BENCHES := bootstrap comparator driver cdac_ac
+CROSSING_CORNERS := slow_cold_high_supply,fast_hot_low_supply,slow_cold_fast_passives,fast_hot_slow_passives
+JOBS ?= 4
+
+crossings: rtl gds
+	signoff sim signoff/crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) \
+		-j $(JOBS) --out $(BUILD)/crossings | tee $(BUILD)/crossings.log
+
+mismatch: rtl gds
+	signoff sim signoff/mismatch/mismatch.toml adc_dc comparator --corner tt --samples 30 -j $(JOBS) \
+		--out $(BUILD)/mismatch | tee $(BUILD)/mismatch.log
+	$(PYTHON) scripts/mismatch_summary.py $(BUILD)/mismatch/spec | tee $(BUILD)/mismatch_summary.md
 
 test: rtl
 	$(PYTHON) -m unittest discover -s tests -v

@@ -32,7 +32,7 @@ VBHI bhi 0 {vref}
 VTOP1 top1 0 dc 0.6 ac 1
 RXL1 xl1 0 1G
 XSIDE1 vdd vref 0 0 sample in top1 xl1 bhi 0 0 0 0 0 0 0 0 0 pitsa_side
-XCMP1 vdd 0 en clk top1 inn q1 qb1 comparator
+XCMP1 vdd vref 0 en clk top1 inn q1 qb1 comparator
 XBQ1 qbuf1 q1 vdd 0 sg13g2_buf_1
 
 * BOTTOM PLATES DRIVEN, XL FLOATING
@@ -41,7 +41,7 @@ VBALLHI b9all 0 dc {vref} ac 1
 VBALLLO ball 0 dc 0 ac 1
 RXL2 xl2 0 1G
 XSIDE2 vdd vref 0 0 sample in top2 xl2 b9all ball ball ball ball ball ball ball ball ball pitsa_side
-XCMP2 vdd 0 en clk top2 inn q2 qb2 comparator
+XCMP2 vdd vref 0 en clk top2 inn q2 qb2 comparator
 XBQ2 qbuf2 q2 vdd 0 sg13g2_buf_1
 
 * TOP DRIVEN, XL HELD
@@ -49,7 +49,7 @@ VTOP3 top3 0 dc 0.6 ac 1
 VXL3 xl3 0 dc 0 ac 0
 VBM0 bm0 0 dc 0 ac 0
 XSIDE3 vdd vref 0 0 sample in top3 xl3 bhi 0 0 0 bm0 0 0 0 0 0 pitsa_side
-XCMP3 vdd 0 en clk top3 inn q3 qb3 comparator
+XCMP3 vdd vref 0 en clk top3 inn q3 qb3 comparator
 XBQ3 qbuf3 q3 vdd 0 sg13g2_buf_1
 
 * XL DRIVEN, TOP HELD
@@ -58,12 +58,12 @@ VXL4 xl4 0 dc 0 ac 1
 VBL0 bl0 0 dc 0 ac 0
 VBLREST blrest 0 dc 0 ac 0
 XSIDE4 vdd vref 0 0 sample in top4 xl4 bhi 0 0 0 0 blrest blrest blrest blrest bl0 pitsa_side
-XCMP4 vdd 0 en clk top4 inn q4 qb4 comparator
+XCMP4 vdd vref 0 en clk top4 inn q4 qb4 comparator
 XBQ4 qbuf4 q4 vdd 0 sg13g2_buf_1
 
 * COMPARATOR ALONE
 VCMPIN cmpin 0 dc 0.6 ac 1
-XCMP5 vdd 0 en clk cmpin inn q5 qb5 comparator
+XCMP5 vdd vref 0 en clk cmpin inn q5 qb5 comparator
 XBQ5 qbuf5 q5 vdd 0 sg13g2_buf_1
 
 * SWITCH ALONE

@@ -7,6 +7,8 @@ comparator testbench: offset, resolve time, preamp gain, input capacitance, nois
 * SUPPLIES
 VDUT vdut 0 {vdd}
 VDIG vdig 0 {vdd}
+VREFSRC vrefsrc 0 {vref}
+RREF vrefsrc vref 10
 
 * CLOCK AND ENABLE THROUGH KIT BUFFERS
 VCLK clksrc 0 dc 0 pulse(0 {vdd} {tfirst-0.5n} 1n 1n {tclk/2-1n} {tclk})
@@ -36,7 +38,7 @@ VPRBP topp inp 0
 VPRBN topn inn 0
 
 * DEVICE UNDER TEST AND ITS LOAD
-XDUT vdut 0 en clk inp inn q qb comparator
+XDUT vdut vref 0 en clk inp inn q qb comparator
 XBQ qbuf q vdig 0 sg13g2_buf_1
 
 .option method=gear reltol=1e-4

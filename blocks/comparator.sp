@@ -1,6 +1,6 @@
-.subckt comparator VDD VSS EN CLK INP INN Q QB
+.subckt comparator VDD VREF VSS EN CLK INP INN Q QB
 
-XPRE VDD VSS EN INP INN OUTP OUTN preamp
+XPRE VDD VREF VSS EN INP INN OUTP OUTN preamp
 XLATCH VDD VSS CLK OUTP OUTN Q QB strongarm
 
 * WIRE LOAD ESTIMATE

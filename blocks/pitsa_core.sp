@@ -63,7 +63,7 @@ XSIDEP VDD VREF VSS VSS sample INP top_p xl_p bp9 bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp
 XSIDEN VDD VREF VSS VREF sample INN top_n xl_n bn9 bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0 pitsa_side
 
 * COMPARATOR
-XCMP VDD VSS cmp_en cmp_clk top_p top_n q qb comparator
+XCMP VDD VREF VSS cmp_en cmp_clk top_p top_n q qb comparator
 
 * CONTROL WIRE LOADS
 XWSAMPLE sample VSS cparasitic c=15f  ; 150 um to both switches and resets

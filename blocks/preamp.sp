@@ -1,14 +1,16 @@
-.subckt preamp VDD VSS EN INP INN OUTP OUTN
+.subckt preamp VDD VREF VSS EN INP INN OUTP OUTN
 
 * ENABLE
 XMENP ENB EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u     ; logic only, near-minimum
 XMENN ENB EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u     ; logic only, near-minimum
-XMSW RTOP ENB VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u         ; under 10 mV drop at 10 uA, keeps the bias set by RB
+XMSW RTOP ENB VREF VDD sg13_lv_pmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u        ; under 10 mV drop at 10 uA, keeps the bias set by RB
 XMOFF BIAS ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u    ; holds the mirror gate low when disabled
 
 * BIAS
 * RB and the loads are the same rppd type so the gain follows their ratio, not the sheet resistance.
-XRB RTOP BIAS VSS rppd w=0.5u l=145u b=0                                                    ; 75 kohm, about 10 uA at tt
+* RB hangs from VREF, not VDD. Fed from VDD the tail followed the supply, and the gain went
+* from 3.97 at ff, 1.08 V and 85 C to 5.48 at ss, 1.32 V and -20 C.
+XRB RTOP BIAS VSS rppd w=0.5u l=120u b=0                                                    ; 62 kohm from VREF, about 8.7 uA at tt, centres the gain in 4 to 5
 XMB BIAS BIAS VSS VSS sg13_lv_nmos w=2u l=1u as=0.58p ad=0.58p ps=4.58u pd=4.58u            ; long L for mirror matching and output resistance
 XMT TAIL BIAS VSS VSS sg13_lv_nmos w=2u l=1u m=4 as=0.58p ad=0.58p ps=4.58u pd=4.58u        ; 4x the bias branch, 38 uA at tt, VDSAT 0.15 V against 0.17 V at slow_cold
 
