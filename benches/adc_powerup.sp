@@ -20,9 +20,10 @@ VSTART start 0 pwl(0 0 {tramp} {vdd})
 
 * INPUT
 .param vcm = 0.6
-* At 0.300 V the input sat on the 668/669 edge at tt, where the solver tolerance
-* alone gave 669 668 668 668. 0.301 V moves it off that edge.
-.param vin = 0.301
+* The centre of code 670 at tt with reltol 1e-4: at 0.30132 V the last two comparator
+* residues were +0.81 and -0.16 LSB, so the input moves down by 0.32 LSB (0.63 mV) to
+* sit half a top-plate LSB from both edges.
+.param vin = 0.30069
 VINP inp_source 0 pwl(0 0 {tramp} {vcm + vin/2})
 VINN inn_source 0 pwl(0 0 {tramp} {vcm - vin/2})
 RINP inp_source inp 300

@@ -72,7 +72,9 @@ VSTART start 0 pwl(0 0 20n {vdd})
 
 * INPUTS
 * Centres of codes 508, 512 and 516 at 1.9 mV per LSB. The 512 input sits half
-* an LSB above the MSB tie, so the MSB decision has the least margin there.
+* an LSB above the MSB tie, so the MSB decision has the least margin there. At tt
+* with reltol 1e-4 the last residues of the clean conversions are -0.53, -0.51 and
+* -0.50 LSB, half a top-plate LSB (0.49) below the edge above.
 .param vcm = 0.6
 .param tstep = {10.5n + 4.5*tclk + 2n}
 .param vlow = -6.7m

@@ -22,24 +22,29 @@ XBUF sample clk_in vdd vss sg13g2_buf_4
 * The probe pulls a steady 140 uA through the closed switch, so Ron is the drop across
 * it over the probe current. The probe sits 0.2 V from the source towards mid-scale,
 * and the source is offset by 0.05 V so that the switch is centred on each level.
-VLEVEL level 0 PWL(0n 0 10n 0.1 352n 0.1 353n 0.25 852n 0.25 853n 0.4 1352n 0.4 1353n 0.65 1852n 0.65 1853n 0.8 2352n 0.8 2353n 0.95 2852n 0.95 2853n 1.1)
+* For the last two samples this side is the hold side's partner in a differential
+* input: it takes the complementary level (1.025 V against 0.175 V and back), with the
+* probe at the same level so that no probe current flows.
+VLEVEL level 0 PWL(0n 0 10n 0.1 352n 0.1 353n 0.25 852n 0.25 853n 0.4 1352n 0.4 1353n 0.65 1852n 0.65 1853n 0.8 2352n 0.8 2353n 0.95 2852n 0.95 2853n 1.1 3352n 1.1 3353n 0.175 3852n 0.175 3853n 1.025)
 RLEVEL level inr 300
-VPROBE probe 0 PWL(0n 0 10n 0.3 352n 0.3 353n 0.45 852n 0.45 853n 0.6 1352n 0.6 1353n 0.45 1852n 0.45 1853n 0.6 2352n 0.6 2353n 0.75 2852n 0.75 2853n 0.9)
+VPROBE probe 0 PWL(0n 0 10n 0.3 352n 0.3 353n 0.45 852n 0.45 853n 0.6 1352n 0.6 1353n 0.45 1852n 0.45 1853n 0.6 2352n 0.6 2353n 0.75 2852n 0.75 2853n 0.9 3352n 0.9 3353n 0.175 3852n 0.175 3853n 1.025)
 RPROBE probe topr 1k
-XSWR vdd vss sample inr topr bootstrap_sw
+XSWR vdd vrefc vss sample inr topr tops bootstrap_sw
 XDACN topr xln vss vrefc vrefc vrefc vrefc bln bln bln bln bln vss cdac_half
 XRSTN vdd vss vrefc sample xln xl_reset
 
 * HOLD SIDE (P)
-VHOLD hold 0 PWL(0n 0 10n 0.6 352n 0.6 353n 1.05 852n 1.05 853n 0.15 1352n 0.15 1353n 0.6 1852n 0.6 1853n 1.05 2352n 1.05 2353n 0.15 2852n 0.15 2853n 0.6)
+VHOLD hold 0 PWL(0n 0 10n 0.6 352n 0.6 353n 1.05 852n 1.05 853n 0.15 1352n 0.15 1353n 0.6 1852n 0.6 1853n 1.05 2352n 1.05 2353n 0.15 2852n 0.15 2853n 0.6 3352n 0.6 3353n 1.025 3852n 1.025 3853n 0.175)
 RHOLD hold ins 300
-XSWS vdd vss sample ins tops bootstrap_sw
+XSWS vdd vrefc vss sample ins tops topr bootstrap_sw
 XDACP tops xlp bm4 bm30 bm30 bm30 bm30 blp blp blp blp blp vss cdac_half
 XRSTP vdd vss vss sample xlp xl_reset
 
 * PLATE DRIVERS
 * TOP of the hold side is moved to about 0.13 V and 1.07 V while the switch is off, and
-* both XL nodes swing across their range as in a conversion.
+* both XL nodes swing across their range as in a conversion. The last two samples, at the
+* input ends of a full-scale input (0.175 V and 1.025 V), keep the plates in the sampling
+* code, so the step on TOP at hold entry is the switch's own.
 VDRM4 drive_m4 0 PWL(0n 0 172n 0 173n {vdd} 272n {vdd} 273n 0 672n 0 673n {vdd} 772n {vdd} 773n 0 1672n 0 1673n {vdd} 1772n {vdd} 1773n 0 2172n 0 2173n {vdd} 2272n {vdd} 2273n 0 3172n 0 3173n {vdd} 3272n {vdd} 3273n 0)
 VDRM30 drive_m30 0 PWL(0n {vdd} 312n {vdd} 313n 0 452n 0 453n {vdd} 1312n {vdd} 1313n 0 1452n 0 1453n {vdd} 1812n {vdd} 1813n 0 1952n 0 1953n {vdd} 2812n {vdd} 2813n 0 2952n 0 2953n {vdd} 3312n {vdd} 3313n 0 3452n 0 3453n {vdd})
 VDRLP drive_lp 0 PWL(0n {vdd} 202n {vdd} 203n 0 432n 0 433n {vdd} 702n {vdd} 703n 0 932n 0 933n {vdd} 1202n {vdd} 1203n 0 1432n 0 1433n {vdd} 1702n {vdd} 1703n 0 1932n 0 1933n {vdd} 2202n {vdd} 2203n 0 2432n 0 2433n {vdd} 2702n {vdd} 2703n 0 2932n 0 2933n {vdd} 3202n {vdd} 3203n 0 3432n 0 3433n {vdd})
@@ -54,13 +59,13 @@ XDRLP blp in_lp vrefc vss sg13g2_inv_4
 XDRLN bln in_ln vrefc vss sg13g2_inv_4
 
 .option method=gear reltol=1e-4
-.save v(vdd) v(vss) v(vrefc) v(sample) v(inr) v(topr) v(probe) v(ins) v(tops) v(xln) v(xlp)
-.save v(xswr.sample_b) v(xswr.gate) v(xswr.boost) v(xswr.bottom) v(xswr.body) v(xswr.ctrl) v(xswr.mid)
-.save v(xsws.sample_b) v(xsws.gate) v(xsws.boost) v(xsws.bottom) v(xsws.body) v(xsws.ctrl) v(xsws.mid)
+.save v(vdd) v(vss) v(vrefc) v(sample) v(inr) v(topr) v(probe) v(hold) v(ins) v(tops) v(xln) v(xlp)
+.save v(xswr.sample_b) v(xswr.release) v(xswr.gate) v(xswr.boost) v(xswr.bottom) v(xswr.body) v(xswr.ctrl) v(xswr.ctrl_stack)
+.save v(xsws.sample_b) v(xsws.release) v(xsws.gate) v(xsws.boost) v(xsws.bottom) v(xsws.body) v(xsws.ctrl) v(xsws.ctrl_stack)
 .save v(xrstn.sample_b) v(xrstp.sample_b) v(xrstn.stack) v(xrstp.stack)
 
 .control
-tran 1n 3540n
+tran 1n 4160n
 
 * SAMPLE WINDOWS
 let ron = vector(7) * 0 - 1000
@@ -91,28 +96,66 @@ let boost_last = boost[6]
 let droop_max = vecmax(droop)
 let xlerr_max = vecmax(xlerr)
 
+* HOLD ENTRY
+* SAMPLE falls about 83 ns after t0. The input level is read at the end of tracking, TOP
+* from 8 to 10 ns after the edge, and the source current is integrated over 5 ns.
+let pedestal = vector(2) * 0 - 1000
+let dip = vector(2) * 0 - 1000
+let charge = vector(2) * 0 - 1000
+let ihold = (v(hold) - v(ins)) / 300
+let settle = (time ge 20e-9) * (time le 50e-9)
+let half = 0.5 * mean(v(vdd) * settle) / mean(settle)
+let j = 0
+while j < 2
+  let t0 = 52e-9 + 500e-9 * (7 + j)
+  let after = t0 + 40e-9
+  let tfall = -1
+  meas tran tfall when v(sample)=$&half fall=1 td=$&after > /dev/null
+  let tend = tfall + 5e-9
+  let track = (time ge t0 + 76e-9) * (time le t0 + 81e-9)
+  let held = (time ge tfall + 8e-9) * (time le tfall + 10e-9)
+  let edge = (time ge tfall) * (time le tend)
+  if (tfall > t0) & (mean(track) > 0) & (mean(held) > 0) & (mean(edge) > 0)
+    let level = mean(v(ins) * track) / mean(track)
+    let pedestal[j] = 1000 * (mean(v(tops) * held) / mean(held) - level)
+    let dip[j] = 1000 * (level - vecmin(v(ins) * edge + 10 * (1 - edge)))
+    let qhold = -1
+    meas tran qhold integ ihold from=$&tfall to=$&tend > /dev/null
+    if qhold > -1
+      let charge[j] = 1e15 * abs(qhold)
+    end
+  end
+  let j = j + 1
+end
+let pedestal_high = pedestal[0]
+let pedestal_low = pedestal[1]
+let pedestal_diff = abs(pedestal_high - pedestal_low)
+let dip_max = vecmax(dip)
+let charge_max = vecmax(charge)
+
 * DEVICE TERMINALS
 * Each group of four is one MOS as D G S B. The largest spread among the four nodes over
 * the run is the worst voltage between any two of its terminals.
+* Every MOS of both switches and both resets is listed; the MIM capacitors are not.
 let vterm = -1
 let slot = 0
 foreach node
 + xswr.sample_b sample vss vss  xswr.sample_b sample vdd vdd
-+ topr xswr.gate inr xswr.body  xswr.body xswr.gate inr xswr.body  xswr.body xswr.sample_b vss vss
-+ xswr.boost xswr.gate vdd xswr.boost  xswr.bottom xswr.sample_b vss vss
-+ inr xswr.gate xswr.bottom xswr.body  xswr.gate xswr.ctrl xswr.boost xswr.boost
-+ inr sample xswr.bottom vss
-+ xswr.ctrl sample xswr.bottom vss  xswr.ctrl sample vdd vdd
-+ xswr.gate vdd xswr.mid xswr.mid  xswr.mid xswr.sample_b vss vss
-+ xswr.mid xswr.sample_b vdd vdd
++ xswr.release sample vss vss  xswr.release sample vdd vdd
++ topr xswr.gate inr xswr.body  xswr.body xswr.gate inr xswr.body  xswr.body xswr.release xswr.bottom xswr.bottom
++ xswr.boost xswr.gate vrefc xswr.boost  xswr.bottom xswr.release vss vss
++ inr xswr.gate xswr.bottom xswr.body  inr sample xswr.bottom vss
++ xswr.gate xswr.ctrl xswr.boost xswr.boost  xswr.gate xswr.ctrl xswr.bottom xswr.bottom
++ xswr.ctrl xswr.gate xswr.bottom xswr.bottom  xswr.ctrl xswr.gate xswr.boost xswr.boost
++ xswr.ctrl vdd xswr.ctrl_stack xswr.bottom  xswr.ctrl_stack sample xswr.bottom xswr.bottom
 + xsws.sample_b sample vss vss  xsws.sample_b sample vdd vdd
-+ tops xsws.gate ins xsws.body  xsws.body xsws.gate ins xsws.body  xsws.body xsws.sample_b vss vss
-+ xsws.boost xsws.gate vdd xsws.boost  xsws.bottom xsws.sample_b vss vss
-+ ins xsws.gate xsws.bottom xsws.body  xsws.gate xsws.ctrl xsws.boost xsws.boost
-+ ins sample xsws.bottom vss
-+ xsws.ctrl sample xsws.bottom vss  xsws.ctrl sample vdd vdd
-+ xsws.gate vdd xsws.mid xsws.mid  xsws.mid xsws.sample_b vss vss
-+ xsws.mid xsws.sample_b vdd vdd
++ xsws.release sample vss vss  xsws.release sample vdd vdd
++ tops xsws.gate ins xsws.body  xsws.body xsws.gate ins xsws.body  xsws.body xsws.release xsws.bottom xsws.bottom
++ xsws.boost xsws.gate vrefc xsws.boost  xsws.bottom xsws.release vss vss
++ ins xsws.gate xsws.bottom xsws.body  ins sample xsws.bottom vss
++ xsws.gate xsws.ctrl xsws.boost xsws.boost  xsws.gate xsws.ctrl xsws.bottom xsws.bottom
++ xsws.ctrl xsws.gate xsws.bottom xsws.bottom  xsws.ctrl xsws.gate xsws.boost xsws.boost
++ xsws.ctrl vdd xsws.ctrl_stack xsws.bottom  xsws.ctrl_stack sample xsws.bottom xsws.bottom
 + xrstn.sample_b sample vss vss  xrstn.sample_b sample vdd vdd
 + xln sample xrstn.stack vss  xrstn.stack sample vrefc vss  xln xrstn.sample_b vrefc vdd
 + xrstp.sample_b sample vss vss  xrstp.sample_b sample vdd vdd
@@ -142,7 +185,7 @@ end
 
 * FIGURES
 * A measurement that failed leaves -1000 or a NaN behind, so the deck stops instead.
-if (vecmin(ron) > -100) & (vecmin(boost) > -100) & (vecmin(droop) > -100) & (vecmin(xlerr) > -100) & (vterm > 0) & (ron_min > 0)
+if (vecmin(ron) > -100) & (vecmin(boost) > -100) & (vecmin(droop) > -100) & (vecmin(xlerr) > -100) & (vterm > 0) & (ron_min > 0) & (vecmin(pedestal) > -100) & (vecmin(dip) > -100) & (vecmin(charge) > -100)
   echo "ron_max_ohm = $&ron_max"
   echo "ron_min_ohm = $&ron_min"
   echo "ron_flatness_pct = $&flatness"
@@ -151,6 +194,11 @@ if (vecmin(ron) > -100) & (vecmin(boost) > -100) & (vecmin(droop) > -100) & (vec
   echo "boost_last_v = $&boost_last"
   echo "hold_droop_mv = $&droop_max"
   echo "xl_error_mv = $&xlerr_max"
+  echo "pedestal_low_mv = $&pedestal_low"
+  echo "pedestal_high_mv = $&pedestal_high"
+  echo "pedestal_diff_mv = $&pedestal_diff"
+  echo "in_dip_mv = $&dip_max"
+  echo "hold_charge_fc = $&charge_max"
 else
   echo "bootstrap bench: a figure could not be measured"
   quit 1

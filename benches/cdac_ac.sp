@@ -31,7 +31,7 @@ VBHI bhi 0 {vref}
 * solvable at slow_cold and loads XL by under 1e-4 of its admittance at 1 MHz.
 VTOP1 top1 0 dc 0.6 ac 1
 RXL1 xl1 0 1G
-XSIDE1 vdd vref 0 0 sample in top1 xl1 bhi 0 0 0 0 0 0 0 0 0 pitsa_side
+XSIDE1 vdd vref 0 0 sample in top1 top1 xl1 bhi 0 0 0 0 0 0 0 0 0 pitsa_side
 XCMP1 vdd vref 0 en clk top1 inn q1 qb1 comparator
 XBQ1 qbuf1 q1 vdd 0 sg13g2_buf_1
 
@@ -40,7 +40,7 @@ VTOP2 top2 0 dc 0.6 ac 0
 VBALLHI b9all 0 dc {vref} ac 1
 VBALLLO ball 0 dc 0 ac 1
 RXL2 xl2 0 1G
-XSIDE2 vdd vref 0 0 sample in top2 xl2 b9all ball ball ball ball ball ball ball ball ball pitsa_side
+XSIDE2 vdd vref 0 0 sample in top2 top2 xl2 b9all ball ball ball ball ball ball ball ball ball pitsa_side
 XCMP2 vdd vref 0 en clk top2 inn q2 qb2 comparator
 XBQ2 qbuf2 q2 vdd 0 sg13g2_buf_1
 
@@ -48,7 +48,7 @@ XBQ2 qbuf2 q2 vdd 0 sg13g2_buf_1
 VTOP3 top3 0 dc 0.6 ac 1
 VXL3 xl3 0 dc 0 ac 0
 VBM0 bm0 0 dc 0 ac 0
-XSIDE3 vdd vref 0 0 sample in top3 xl3 bhi 0 0 0 bm0 0 0 0 0 0 pitsa_side
+XSIDE3 vdd vref 0 0 sample in top3 top3 xl3 bhi 0 0 0 bm0 0 0 0 0 0 pitsa_side
 XCMP3 vdd vref 0 en clk top3 inn q3 qb3 comparator
 XBQ3 qbuf3 q3 vdd 0 sg13g2_buf_1
 
@@ -57,7 +57,7 @@ VTOP4 top4 0 dc 0.6 ac 0
 VXL4 xl4 0 dc 0 ac 1
 VBL0 bl0 0 dc 0 ac 0
 VBLREST blrest 0 dc 0 ac 0
-XSIDE4 vdd vref 0 0 sample in top4 xl4 bhi 0 0 0 0 blrest blrest blrest blrest bl0 pitsa_side
+XSIDE4 vdd vref 0 0 sample in top4 top4 xl4 bhi 0 0 0 0 blrest blrest blrest blrest bl0 pitsa_side
 XCMP4 vdd vref 0 en clk top4 inn q4 qb4 comparator
 XBQ4 qbuf4 q4 vdd 0 sg13g2_buf_1
 
@@ -68,7 +68,7 @@ XBQ5 qbuf5 q5 vdd 0 sg13g2_buf_1
 
 * SWITCH ALONE
 VSWTOP swtop 0 dc 0.6 ac 1
-XSW6 vdd 0 sample in swtop bootstrap_sw
+XSW6 vdd vref 0 sample in swtop swtop bootstrap_sw
 
 * ARRAY ALONE
 VARTOP artop 0 dc 0.6 ac 1
@@ -86,6 +86,14 @@ XUNIT8 unittop unitbot cap_cmim w=7u l=7u
 * The hold latches are bistable, so the operating point starts from a chosen state
 .nodeset v(q1)=0 v(qb1)={vdd} v(q2)=0 v(qb2)={vdd} v(q3)=0 v(qb3)={vdd}
 .nodeset v(q4)=0 v(qb4)={vdd} v(q5)=0 v(qb5)={vdd}
+* The sampling switch holds its off state in a latch that the hold entry sets (CTRL at the
+* boost node, the gate at VSS). Its operating point has a second solution with the gate
+* up, which the solver took at two crossings of the supply and temperature ranges.
+.nodeset v(xside1.xsw.gate)=0 v(xside1.xsw.ctrl)={vref} v(xside1.xsw.boost)={vref}
+.nodeset v(xside2.xsw.gate)=0 v(xside2.xsw.ctrl)={vref} v(xside2.xsw.boost)={vref}
+.nodeset v(xside3.xsw.gate)=0 v(xside3.xsw.ctrl)={vref} v(xside3.xsw.boost)={vref}
+.nodeset v(xside4.xsw.gate)=0 v(xside4.xsw.ctrl)={vref} v(xside4.xsw.boost)={vref}
+.nodeset v(xsw6.gate)=0 v(xsw6.ctrl)={vref} v(xsw6.boost)={vref}
 
 .control
 set failed = 0

@@ -93,7 +93,7 @@ set noise_est_uvrms = "$&noise_uv"
 
 * OFFSET SEARCH
 * Bisection on a static input. The first edge flushes the latch, the second one decides.
-save v(clk) v(q) i(vdut)
+save v(clk) v(q) i(vdut) i(vrefsrc)
 set low = -0.04
 set high = 0.04
 repeat 14
@@ -157,12 +157,15 @@ let resolve_ns = 1e9*tworst
 set resolve_ns = "$&resolve_ns"
 
 * PREAMP SUPPLY CURRENT
-* Averaged in a precharge half, so the latch draws only leakage.
+* Averaged in a precharge half, so the latch draws only leakage. The preamp runs from
+* VREF, so the current is that of VDD and VREF together.
 let tlow0 = $tfirst + 2*$tclk + $tclk/2 + 5e-9
 let tlow1 = $tfirst + 3*$tclk - 3e-9
 let isupply = 1
+let ireference = 1
 meas tran isupply avg i(vdut) from=$&tlow0 to=$&tlow1 > /dev/null
-let ipreamp_ua = -1e6*isupply
+meas tran ireference avg i(vrefsrc) from=$&tlow0 to=$&tlow1 > /dev/null
+let ipreamp_ua = -1e6*(isupply + ireference)
 if ipreamp_ua < 1
   echo "error: preamp supply current missing"
   set failed = 1

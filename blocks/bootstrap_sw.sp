@@ -1,45 +1,79 @@
-.subckt bootstrap_sw VDD VSS SAMPLE IN TOP
+.subckt bootstrap_sw VDD VREF VSS SAMPLE IN TOP CROSS
+* CROSS is the other side's TOP. The boost capacitor charges from VREF, so the boost
+* voltage and the stress on every device stay the same over the supply range.
 
 * SAMPLE_B
-XINVN sample_b SAMPLE VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; drives five small gates only
-XINVP sample_b SAMPLE VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; about twice the NMOS for a balanced edge
+XINVN sample_b SAMPLE VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; drives the 46 fF kick capacitor besides a few gates
+XINVP sample_b SAMPLE VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; about twice the NMOS for a balanced edge
+
+* RELEASE
+* Delayed copy of SAMPLE_B for the bottom-plate and well pull-downs. It rises through a
+* minimum PMOS into a MIM load, so it crosses Vth 0.35 ns after SAMPLE falls at fast_hot
+* and 1.7 ns at slow_cold, after the gate is below IN + Vth. It falls fast, so the
+* bottom plate is let go at once when sampling starts.
+XRELEASEN release SAMPLE VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; clears the node in 0.1 ns at fast_hot, 0.25 ns at slow_cold
+XRELEASEP release SAMPLE VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u  ; minimum width sets the slow rise, short so its Miller charge stays small
+XRELEASECAP release VSS cap_cmim w=6.5u l=6.5u  ; about 64 fF of delay load
 
 * MAIN SWITCH
 * The main switch, the bottom-plate switch and the body switch share one isolated p-well
 * (body). Its body follows IN while sampling, so Vth stays flat over the input range and
 * the boosted gate never sits more than one boost voltage above the bulk.
-XMAIN TOP gate IN body sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u  ; 6 um for Ron near 150 ohm at slow_cold, TOP on the shared inner drain to keep about 4 fF there
+XMAIN TOP gate IN body sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u  ; 6 um for Ron near 210 ohm at slow_cold with a 0.9 V boost, TOP on the shared inner drain to keep about 4 fF there
 XBODYIN body gate IN body sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; only charges the well, kept small
-XBODYOFF body sample_b VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; holds the well at VSS through the hold, 417 ns to settle
+XBODYOFF body release bottom bottom sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; takes the well down with the bottom plate, never ahead of it
 
 * BOOST CAPACITOR
 * The MIM bottom plate goes on the bottom node, which IN or VSS drives. Its substrate
 * parasitic would otherwise share charge with the gate and cut the boost.
-XCB boost bottom cap_cmim w=16u l=16u  ; about 385 fF, large against the gate-side load so the gate reaches about 92% of VDD above IN
+XCB boost bottom cap_cmim w=16u l=16u  ; about 385 fF, large against the gate-side load so the gate reaches about 90% of VREF above IN
 XCBSUB bottom VSS cparasitic c=4f  ; bottom plate (Metal5) to substrate, estimate
+* At hold entry the gate dumps its charge onto the bottom node, which floats with the boost
+* node until XBOTTOM turns on. On its parasitics alone it rose 0.38 V above IN at ss,
+* 1.32 V and -20 C, and put 1.48 V on XTOINSTART.
+XCBOT bottom VSS cap_cmim w=3.65u l=3.65u  ; 20 fF, halves that rise; IN charges it at each sampling start
 
 * CHARGE PATH
-XCHARGE boost gate VDD boost sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; recharges 385 fF from 0 V in well under one 41.7 ns clock
-XBOTTOM bottom sample_b VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; drops the boost node quickly at hold entry, where it still feeds the gate
+* Kept weak on purpose. Once the gate is down it pulls the boost node towards VREF, and a
+* strong device would drag the bottom plate before XTOIN is off. From VDD the boost
+* node sat 1.32 V above the bottom plate at the top of the supply range, and the CTRL
+* lag at sampling start put 1.53 V on XGATEUP at ss and -20 C.
+XCHARGE boost gate VREF boost sg13_lv_pmos w=0.3u l=0.3u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u  ; still refills 385 fF from 0 V within the first 41.7 ns clock at slow_cold
+XBOTTOM bottom release VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; lowers the bottom plate, boost and gate together within 2 ns
 
 * BOOST PATH
 XTOIN IN gate bottom body sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; lifts the bottom plate to IN in about 1 ns, isolated well
 * The gate draws its charge from the boost capacitor before XTOIN conducts. This device
 * holds the bottom plate up in that gap, which would otherwise dip 0.3 V below VSS.
 XTOINSTART IN SAMPLE bottom VSS sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.27p ad=0.27p ps=2.28u pd=2.28u  ; weak, so that the boost node does not run far above VDD before the gate rises
-XGATEUP gate ctrl boost boost sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; charges the gate node from the boost capacitor in under 1 ns
-XCTRLDN ctrl SAMPLE bottom VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; pulls the pass PMOS gate to the bottom plate, small load on the boost node
-XCTRLUP ctrl SAMPLE VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; parks the pass PMOS gate at VDD through the hold
 
-* GATE RELEASE
-* The cascode sits in its own isolated well tied to mid. Mid is parked at VDD while
-* sampling, and the pull-down is kept much weaker than the cascode, so that mid never
-* falls far below the gate as the hold begins.
-XMIDUP mid sample_b VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; only charges the well and a junction
-XGATEDN gate VDD mid mid sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; about nine times the W/L of the pull-down
-XMIDDN mid sample_b VSS VSS sg13_lv_nmos w=0.5u l=0.3u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; weak on purpose, the gate mostly follows the boost node down
+* GATE DRIVE
+* An inverter between the bottom plate and the boost node, so every device on it sees at
+* most one boost voltage. CTRL low (at the bottom plate) lifts the gate to the boost node,
+* CTRL high (at the boost node) ties the gate to the bottom plate.
+XGATEUP gate ctrl boost boost sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; brings the gate up to the boost node within 1 ns at slow_cold, small to keep CTRL light
+XGATEOFF gate ctrl bottom bottom sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u  ; takes the gate from IN + Vb to IN in 0.1 ns at fast_hot, 0.25 ns at slow_cold
+
+* CTRL LATCH
+* SAMPLE_B rising kicks CTRL up through XKICK by about 0.75 VDD at hold entry. Nothing
+* ground-referenced can move CTRL there once IN is near VDD, so the kick is what turns
+* the gate off first. The stacked pull-down sets CTRL back to the bottom plate when
+* sampling starts, while the bottom plate is still at VSS.
+XCTRLHOLD ctrl gate bottom bottom sg13_lv_nmos w=0.3u l=2u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u  ; keeps CTRL at the bottom plate near full scale, weak so that it cannot bleed the kick
+XCTRLUP ctrl gate boost boost sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; holds CTRL at the boost node through the hold and drags it down with that node
+XCTRLCAS ctrl VDD ctrl_stack bottom sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; cascode, keeps the SAMPLE-driven device below 1.5 V when CTRL is boosted
+XCTRLDN ctrl_stack SAMPLE bottom bottom sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; the pair overrides XCTRLUP when sampling starts
+XKICK ctrl sample_b cap_cmim w=5.5u l=5.5u  ; about 46 fF, three times the CTRL load
+
+* CROSS CAPACITOR
+* Once the gate is off, the gate falls from IN to VSS and couples about 4 fF x IN into
+* TOP. On one side alone that is an input-dependent pedestal, 1.45 mV between 0.175 V
+* and 1.025 V. The bottom node falls by IN at the same moment, so a matching capacitor
+* from it to the other side's TOP adds the other side's input, and the sum of the two
+* inputs is the fixed common mode. MIM bottom plate on the driven node.
+XCROSS CROSS bottom cap_cmim w=1.6u l=1.6u  ; 3.8 fF, brings the pedestal difference under 0.12 mV at tt, slow_cold and fast_hot
 
 * ISOLATED WELLS
 XWELLMAIN body VDD cparasitic c=12f  ; p-well to n-isolation junction, estimate for about 60 um^2
-XWELLMID mid VDD cparasitic c=4f  ; cascode well, estimate
+XWELLBOTTOM bottom VDD cparasitic c=3f  ; p-well of the devices sourced at the bottom plate, estimate
 .ends bootstrap_sw

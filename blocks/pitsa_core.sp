@@ -1,13 +1,16 @@
-.subckt pitsa_side VDD VREF VSS HOLD SAMPLE IN TOP XL B9 B8 B7 B6 B5 B4 B3 B2 B1 B0
-XSW VDD VSS SAMPLE IN TOP bootstrap_sw
+.subckt pitsa_side VDD VREF VSS HOLD SAMPLE IN TOP TOPX XL B9 B8 B7 B6 B5 B4 B3 B2 B1 B0
+* TOPX is the other side's TOP, for the cross capacitor of the switch
+XSW VDD VREF VSS SAMPLE IN TOP TOPX bootstrap_sw
 XRST VDD VSS HOLD SAMPLE XL xl_reset
 XDAC TOP XL B9 B8 B7 B6 B5 B4 B3 B2 B1 B0 VSS cdac_half
 
 * ESTIMATED WIRE LOADS
-* Deleted once the array is drawn and extracted.
-XWTOP TOP VSS cparasitic c=20f  ; 100 um Metal4 strap to the switch and the preamp
+* Routes outside the drawn array only. The extraction of cdac_half brings every wire
+* from its units to the array's edge.
+XWTOP TOP VSS cparasitic c=20f  ; 100 um Metal4 strap from the array's edge to the switch and the preamp
+XWTOPX TOPX VSS cparasitic c=4f  ; 20 um Metal4 from the other side's TOP to this switch's cross capacitor
 XWXL XL VSS cparasitic c=8f  ; 60 um strap from the LSB half to xl_reset
-XWB9 B9 VSS cparasitic c=40f  ; bottom-plate routes, longest for the 16-unit group
+XWB9 B9 VSS cparasitic c=40f  ; driver to the array's edge, longest for the 16-unit group
 XWB8 B8 VSS cparasitic c=20f
 XWB7 B7 VSS cparasitic c=10f
 XWB6 B6 VSS cparasitic c=6f
@@ -59,8 +62,8 @@ XDRVN VREF VSS dn9 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0
 
 * SIDES
 * xl_reset holds XL at the rail of its own LSB plates in the sampling code
-XSIDEP VDD VREF VSS VSS sample INP top_p xl_p bp9 bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 pitsa_side
-XSIDEN VDD VREF VSS VREF sample INN top_n xl_n bn9 bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0 pitsa_side
+XSIDEP VDD VREF VSS VSS sample INP top_p top_n xl_p bp9 bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 pitsa_side
+XSIDEN VDD VREF VSS VREF sample INN top_n top_p xl_n bn9 bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0 pitsa_side
 
 * COMPARATOR
 XCMP VDD VREF VSS cmp_en cmp_clk top_p top_n q qb comparator

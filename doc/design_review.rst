@@ -40,16 +40,18 @@ covers each today. A finding whose run does not exist yet says so.
      - Serious
      - Ca is matched part by part: a MIM part of 32/31 unit and a metal part for
        the fixed share of C_L over 31 (``blocks/ca_sizing.py``).
-     - Not covered yet. The schematic's ``cparasitic`` scales with the cap corner,
-       so only the drawn and extracted array (``dnl_systematic`` at the corners)
-       can show it. Listed in ``signoff/pending``.
+     - ``cdac_ac`` prints ``ca_dnl_lsb``, 31 (C_L - 31 Ca) / (C_L + Ca), on the
+       extracted array with its loads, held to 0.25 LSB at every corner by the own
+       row ``ca_step``. The model's ``dnl_systematic`` row is not built yet.
    * - R4
      - Four lumped parameters cannot carry per-bit couplings. 0.3 fF from one MSB
        bottom plate to TOP moves DNL by 0.17 LSB.
      - Serious
      - The model takes each bottom-plate net's capacitance to TOP and to XL from
        AC runs. TOP and XL straps stay off other units' Metal5.
-     - Not covered yet: the model and the drawn array are pending.
+     - The drawn array keeps TOP and XL straps over their own half only
+       (``layout/cdac_half.py``). The per-bit couplings wait for the model and
+       its ``model_agreement`` row, which are not built yet.
    * - R5
      - d_cosim draws no supply current, so the power row would leave out 20 to
        35 uW of logic.
@@ -137,3 +139,78 @@ A second reading of the plan found three more cases. All three held.
        common mode and no code moved, even with a 150 mV wave in a scratch run.
        Row ``supply_square_wave_mismatch`` runs the same bench with five fixed
        mismatch seeds at tt, where the largest shift is 1 LSB.
+
+Review of the first circuit
+---------------------------
+
+A review of the netlists and of the ``adc_dc`` waveforms at fast_hot and
+slow_cold found R11 and R12. H1 to H4 were found while mending them, in the runs
+at the crossings of the supply, temperature and passive ranges (``make
+crossings``, ``doc/crossings.md``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - R11
+     - The sampling switch pulled its input down at hold entry: at fast_hot with
+       -0.85 V in, VINN fell from 1.025 V to about 0.8 V within 0.3 ns, TOP took
+       an input-dependent pedestal (-21.3 mV at 1.025 V, -9.9 mV at 0.175 V) and
+       TOP_P - TOP_N was 838.8 mV for 850.0 mV at the pins.
+     - Serious
+     - The gate goes down first, kicked off through CTRL, and the bottom-node and
+       well pull-downs wait for a delayed copy of SAMPLE_B. A 3.8 fF cross
+       capacitor from the other side's TOP to the bottom node cancels the
+       remaining input-dependent pedestal.
+     - ``bootstrap`` with the partner switch at the complementary input (own row
+       ``pedestal_difference``, at most 1 mV) and ``adc_dc`` (own row
+       ``sampled_differential``, at most 0.5 LSB), every corner; the
+       ``device_voltage`` rows.
+   * - R12
+     - The solver tolerance alone moved a code: at reltol 1e-3 the start-up input
+       gave 669 668 668 668.
+     - Serious
+     - Converter benches at reltol 1e-4; each prints ``residue_min_lsb``, the
+       smallest comparator residue of its conversions. The supply and start-up
+       inputs sit at code centres found at 1e-4.
+     - One ``adc_dc`` set at fast_hot at 1e-4 and 1e-5 (``doc/design_notes.md``,
+       section on run time and solver tolerance); ``residue_min_lsb`` in every
+       converter run.
+   * - H1
+     - 1.53 V on XGATEUP and 1.48 V on XTOINSTART at ss, 1.32 V and -20 C: the
+       boost capacitor charged to VDD, CTRL lagged the bottom node at sampling
+       start, and the bottom node rose above IN at hold entry.
+     - Serious
+     - The boost capacitor charges from VREF, and 20 fF from the bottom node to
+       VSS halves its rise. Ron rises to at most 218 ohm.
+     - Own row ``device_voltage_supply_ends`` (1.08 and 1.32 V at every corner)
+       and the crossings.
+   * - H2
+     - The switch's off state is a latch that the hold entry sets. The AC
+       operating point of ``cdac_ac`` found the other solution, gate up, at two
+       crossings (cpm_ratio 0.63 and 2.0).
+     - Minor
+     - Transient benches enter the hold through a real SAMPLE edge. ``cdac_ac``
+       sets the hold state by node sets. Before the first sample after power-up
+       the state is not defined; the first conversion starts with a sample.
+     - Own row ``cpm_ratio_supply_ends``; ``adc_powerup`` (row ``startup``).
+   * - H3
+     - The preamp gain left 4 to 5 at the supply ends of the corners (3.94 at
+       fast_hot and 1.08 V, 5.05 at slow_cold and 1.32 V), after its bias already
+       came from VREF.
+     - Minor
+     - The load resistors hang from VREF as well, so the gain no longer follows
+       the supply, and they are 43 um long to centre it.
+     - Own row ``preamp_gain_supply_ends``.
+   * - H4
+     - The kit's DRC deck did not flag a gap between two wide lines, nor a tie
+       that reaches an N+ area only in part (rule LU.b).
+     - Minor
+     - ``layout/check_rules.py`` measures LU.b and the wide-metal spacing rules on
+       the drawn array.
+     - ``make rules`` in CI and ``tests/test_rules.py``.

@@ -34,6 +34,45 @@ fix that is in the design now.
 - **Operating point failed at t = 0** with IN at 0.15 V and the supplies at 0 V.
   Every bench source now ramps from 0 V.
 
+- **The input pulled down at hold entry (review finding R11).** At fast_hot with
+  -0.85 V in, VINN fell from 1.025 V to about 0.8 V within 0.3 ns of SAMPLE
+  falling, and TOP sampled an input-dependent pedestal (-21.3 mV at 1.025 V,
+  -9.9 mV at 0.175 V). The cause was the order of events: XBOTTOM and XBODYOFF,
+  driven by SAMPLE_B, turned on while the boosted gate was still up, so XTOIN and
+  XBODYIN still joined IN to a node pulled to VSS. The gate now goes down first.
+  It is driven by an inverter between the bottom node and the boost node, whose
+  input CTRL is kicked up by SAMPLE_B through a 46 fF MIM, so the gate reaches IN
+  within 0.1 ns at fast_hot and 0.25 ns at slow_cold. The bottom-node and well
+  pull-downs take a delayed copy of SAMPLE_B (RELEASE) that crosses Vth 0.35 to
+  1.7 ns later, and the well is now pulled to the bottom node, not to VSS. The dip
+  at IN fell to 4 to 16 mV and the pedestal to about -2 mV.
+- **Pedestal still 1.33 to 1.53 mV apart between 0.175 V and 1.025 V.** Once off,
+  the gate falls from IN to VSS and couples about 4 fF times IN into 2.4 pF of
+  TOP. A capacitor from the other side's TOP to this switch's bottom node, which
+  falls by its own IN at the same moment, adds the other side's input, and the sum
+  of the two inputs is the fixed common mode. A 6 fF capacitor on the gate node
+  first cut the boost by 30 mV and raised Ron 14% at slow_cold, since the gate
+  shares its charge with it; on the bottom node, which IN drives, it costs
+  nothing. Sides of 1.5, 1.6 and 1.7 um gave 0.06 to 0.26, 0.01 to 0.11 and 0.09
+  to 0.30 mV over tt, slow_cold and fast_hot; 1.6 um (3.8 fF) is in. The
+  `bootstrap` bench drives the partner switch at the complementary input for the
+  two hold-entry samples.
+- **1.53 V on XGATEUP at ss, 1.32 V and -20 C** (crossing run). Two causes. The
+  boost capacitor charged to VDD, so the boost node sat 1.32 V above the bottom
+  node, and at sampling start CTRL lagged 0.2 V behind the bottom node as it rose.
+  At hold entry the gate dumped its charge onto the floating bottom node, which
+  rose 0.38 V above IN and put 1.48 V on XTOINSTART. Three tries: a slower
+  SAMPLE_B fall (1.53 V, or 1.45 V with Ron 240 ohm at slow_cold, as the boost
+  node leaked back through XCHARGE); a stronger XCTRLHOLD (1.52 V); the boost
+  capacitor charged from VREF (1.48 V, Ron up by about 20%). The design takes the
+  last with 20 fF from the bottom node to VSS, which halves its rise: 1.40 V worst
+  over the three corners and the four crossings, Ron at most 218 ohm.
+- **Switch on in the AC operating point at two crossings.** cdac_ac gave
+  cpm_ratio 0.63 and 2.0 at ff, 85 C and the low supply or slow passives. The new
+  hold state is a latch that the hold entry sets; with no transient, the solver
+  found the other solution, gate up. The bench sets the hold state with node sets,
+  as it does for the comparator's hold latch.
+
 ## Comparator
 
 - **A few millivolts of latch hysteresis.** The NAND latch loaded the two latch
@@ -45,6 +84,16 @@ fix that is in the design now.
 - **Empty AC and noise vectors.** A `.save` line limited what `.noise` kept. AC and
   noise now keep every vector, and `save` is issued only before the transients.
 
+- **Preamp gain 3.94 to 5.05 at the supply ends of the three corners.** With RB
+  from VDD the tail current followed the supply (3.97 to 5.48 over the
+  crossings). Three tries: RB from VREF (crossings 4.07 to 4.87, but 3.94 at
+  fast_hot and 1.08 V and 5.05 at slow_cold and 1.32 V); RB from a Thevenin
+  divider at 0.8 VREF (4.36 to 5.55, dropped); the load resistors from VREF too,
+  so the output level and the pair's drain voltage no longer follow the supply.
+  The gain then moves by under 0.1% between 1.08 and 1.32 V, and loads of 43 um
+  (22.6 kohm) centre it at 4.03 to 4.94. The bench now counts the preamp current
+  from VDD and VREF together.
+
 ## DAC drivers
 
 - **BL4 to BL3 move took 9.4 ns at slow_cold** with the LSB half drivers scaled
@@ -54,6 +103,29 @@ fix that is in the design now.
   2 MS/s against 12 uW in the plan's power budget. The cause is conventional
   switching of the full LSB half. It is well inside the 400 uW row and stays as it
   is in the first cut.
+
+## DAC array layout
+
+- **Empty cells from the kit's via_stack PCell.** Given its via counts as strings
+  it printed a traceback and drew nothing, and the array still wrote a GDS. The
+  script now passes numbers and stops when any PCell draws an empty cell.
+- **Off-grid ends on the metal part of Ca.** The finger length from
+  `blocks/ca_sizing.py` put its ends between 5 nm grid points, which the kit's
+  DRC deck reports. The finger is centred on the XL spine and its length is
+  rounded to 10 nm, so both ends stay on the grid.
+- **6.1 fF from BM2 to XL in the first floor plan.** A BM2 unit sat beside the
+  Metal5 of Ca, which is XL. The floor plan now puts units of the heavier bits
+  there, where the same coupling is a smaller share of their weight: BM4, BM3
+  and BM2 to XL are 4.27, 2.41 and 3.22 fF on the extracted array.
+- **Ca from the extraction.** Iteration 0, a 10 um finger: C_L 2451.2 fF,
+  Ca 78.938 fF, a step of +0.051 LSB at each MSB-half transition. Iteration 1,
+  11.56 um: Ca 79.069 fF, under 0.001 LSB, within the 0.02 fF at which
+  `blocks/ca_sizing.py` stops (`cdac_ac` at tt on the extracted array with its
+  loads; the table is in that script).
+- **The kit's DRC deck misses two wide-metal cases.** Written as test cases for
+  `layout/check_rules.py`, a gap between two wide lines and a tie that reaches an
+  N+ area only in part were not flagged by the kit's deck; the own script checks
+  both on the drawn array.
 
 ## Benches
 
@@ -75,9 +147,21 @@ fix that is in the design now.
   edge at tt, and the looser solver tolerance alone gave 669 668 668 668. The
   input moved to 0.301 V, off the edge, where all four codes agree.
 
-## Run time
+## Run time and solver tolerance
 
 - **One eight-input run took 194 CPU seconds at tt**, over the plan's three CPU
   minutes, with `reltol=1e-4`. With the default `reltol` (1e-3) and gear
-  integration it takes 88 s and gives the same eight codes, with the TOP and XL
-  extremes within 4 mV. The converter benches use the default tolerance.
+  integration it took 88 s and gave the same eight codes, and the converter
+  benches first ran at the default.
+- **The solver tolerance alone moved a code (review finding R12).** At 1e-3 the
+  start-up input gave 669 668 668 668. The converter benches now run at
+  `reltol=1e-4` and print the smallest comparator residue of their conversions.
+  One `adc_dc` set at fast_hot, rerun at 1e-5 from the same run folder, gave the
+  same eight codes (64 to 959); the smallest residue, on the 319/320 edge at
+  the fourth decision of the third input, was 0.0027 LSB at 1e-4 and 0.0030 LSB
+  at 1e-5, and the sampled differential 0.0147 and 0.0155 LSB. The 1e-5 run took
+  10.7 CPU minutes.
+- **Supply and start-up inputs off their code centres.** The start-up input at
+  0.301 V gave code 670 with its last two residues at +0.32 and -0.65 LSB; it
+  moved to 0.30132 V, half a top-plate LSB from both edges at 1e-4 (smallest
+  residue 0.48 LSB at tt).
