@@ -1,6 +1,8 @@
 PYTHON ?= python3
 PYTHON_EXE ?= python3
 BUILD := build
+SHELL := bash
+.SHELLFLAGS := -o pipefail -c
 
 RTL := rtl/sar_ctrl.sv rtl/sar_cosim.sv
 COSIM := $(BUILD)/rtl/sar_cosim.vvp
@@ -42,6 +44,7 @@ JOBS ?= 4
 crossings: rtl gds
 	signoff sim signoff/crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) \
 		-j $(JOBS) --out $(BUILD)/crossings | tee $(BUILD)/crossings.log
+	$(PYTHON) scripts/crossings_tables.py $(BUILD)/crossings.log > $(BUILD)/crossings_tables.md
 
 mismatch: rtl gds
 	signoff sim signoff/mismatch/mismatch.toml adc_dc comparator --corner tt --samples 30 -j $(JOBS) \
