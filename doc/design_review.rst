@@ -58,7 +58,7 @@ covers each today. A finding whose run does not exist yet says so.
      - Serious
      - ``adc_power`` prints only the analog part until the routed controller runs
        on the kit's cell transistors.
-     - Row ``power`` stays pending with that reason (analog part 80.7 uW at tt).
+     - Row ``power`` stays pending with that reason (analog part 69.5 uW at tt).
    * - R6
      - If reset leaves SAMPLE high, the boost capacitor never charges and the
        first sample is lost.

@@ -37,7 +37,9 @@ def collect(spec_folder, bench):
     if not samples:
         raise SummaryError(f"no mismatch samples of {bench} under {spec_folder}")
     table = {name: [] for name in FIGURES[bench]}
+    table["sample"] = []
     for folder in samples:
+        table["sample"].append(int(folder.name.rsplit("_", 1)[1]))
         figures = read_figures(folder)
         for name in FIGURES[bench]:
             if name not in figures:
@@ -60,9 +62,14 @@ def main():
     try:
         lines = ["| figure | mean | sigma | least | greatest |", "|---|---|---|---|---|"]
         counts = {}
+        per_sample = []
         for bench in FIGURES:
             counts[bench], table = collect(spec_folder, bench)
-            lines += [row(f"{bench}.{name}", values) for name, values in table.items()]
+            lines += [row(f"{bench}.{name}", table[name]) for name in FIGURES[bench]]
+            per_sample += ["", f"| {bench} sample | " + " | ".join(FIGURES[bench]) + " |",
+                           "|---|" + "---|" * len(FIGURES[bench])]
+            for index, sample in enumerate(table["sample"]):
+                per_sample.append(f"| {sample} | " + " | ".join(f"{table[name][index]:g}" for name in FIGURES[bench]) + " |")
             if bench == "comparator":
                 offsets = table["offset_mv"]
                 three_sigma = abs(statistics.mean(offsets)) + 3 * statistics.stdev(offsets)
@@ -73,6 +80,7 @@ def main():
     print()
     print(f"samples: adc_dc {counts['adc_dc']}, comparator {counts['comparator']}")
     print(f"comparator offset |mean| + 3 sigma = {three_sigma:.2f} mV against the {OFFSET_BUDGET_MV:g} mV budget")
+    print("\n".join(per_sample))
     return 0
 
 

@@ -38,6 +38,8 @@ class MismatchSummary(unittest.TestCase):
         # mean 1, sample sigma sqrt(21) = 4.583
         self.assertIn("| comparator.offset_mv | 1.000 | 4.583 | -4.000 | 5.000 |", result.stdout)
         self.assertIn("3 sigma = 14.75 mV", result.stdout)
+        self.assertIn("| 3 | 3 | 0.5 | 1.9 | 0.1 | 0.2 |", result.stdout)
+        self.assertIn("| 1 | -4 |", result.stdout)
 
     def test_negative_mean_offset_counts_by_size(self):
         with tempfile.TemporaryDirectory() as folder:

@@ -157,11 +157,14 @@ fix that is in the design now.
   start-up input gave 669 668 668 668. The converter benches now run at
   `reltol=1e-4` and print the smallest comparator residue of their conversions.
   One `adc_dc` set at fast_hot, rerun at 1e-5 from the same run folder, gave the
-  same eight codes (64 to 959); the smallest residue, on the 319/320 edge at
-  the fourth decision of the third input, was 0.0027 LSB at 1e-4 and 0.0030 LSB
-  at 1e-5, and the sampled differential 0.0147 and 0.0155 LSB. The 1e-5 run took
-  10.7 CPU minutes.
-- **Supply and start-up inputs off their code centres.** The start-up input at
-  0.301 V gave code 670 with its last two residues at +0.32 and -0.65 LSB; it
-  moved to 0.30132 V, half a top-plate LSB from both edges at 1e-4 (smallest
-  residue 0.48 LSB at tt).
+  same eight codes (63 to 960). The smallest residue, 0.23 LSB at the fourth
+  decision of the fifth input, was 0.2297 LSB at 1e-4 and 0.2298 LSB at 1e-5, and
+  the sampled differential 0.046 and 0.050 LSB. The 1e-5 run took 11.4 CPU
+  minutes, against 4 to 5 for an `adc_dc` run at 1e-4 (read from `ps` during the
+  mismatch runs).
+- **Start-up input off its code centre.** At 0.301 V the start-up input gave
+  code 670 with its last two residues at +0.32 and -0.65 LSB; it moved to
+  0.30132 V. The mended switch and preamp then moved the code edges, and the
+  residues there were +0.81 and -0.16 LSB, so it moved again, to 0.30069 V
+  (smallest residue 0.48 LSB at tt). The supply inputs stayed where they were:
+  the last residues of their clean conversions are -0.53, -0.51 and -0.50 LSB.
