@@ -67,6 +67,15 @@ fix that is in the design now.
   capacitor charged from VREF (1.48 V, Ron up by about 20%). The design takes the
   last with 20 fF from the bottom node to VSS, which halves its rise: 1.40 V worst
   over the three corners and the four crossings, Ron at most 218 ohm.
+- **Gate 0.3 V above IN for about 1 ns after hold entry at fast_hot.** Read from
+  the `adc_dc` waveforms at fast_hot and slow_cold (first hold entry, -0.85 V in):
+  after the gate falls to the bottom node, that node still carries the gate's
+  charge and sits 0.3 V above IN at fast_hot (0.22 V at slow_cold) until RELEASE
+  turns XBOTTOM on, so the switch is near its threshold for about 1 ns and the
+  sampling instant is that much later. It is the same on both sides at both input
+  ends, and the sampled differential stays within 0.05 LSB at fast_hot, so nothing
+  was changed. CTRL lags the rising bottom node by up to 0.35 V for about 2 ns
+  at sampling start, which the device-voltage rows hold.
 - **Switch on in the AC operating point at two crossings.** cdac_ac gave
   cpm_ratio 0.63 and 2.0 at ff, 85 C and the low supply or slow passives. The new
   hold state is a latch that the hold entry sets; with no transient, the solver
