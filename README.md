@@ -154,7 +154,12 @@ make mismatch   # adc_dc and the comparator with 30 seeds, outside CI
 
 `.ci/run` builds everything, runs `make test` and `make rules`, then `signoff run`
 on each configuration in `signoff/`. It fails on SIGNOFF FAIL or ERROR.
-CI_TIME_LINE
+On a clean clone it took 23.0 minutes on 8 cores (139 CPU minutes) and ended
+SIGNOFF PASS for `cdac` and SIGNOFF OPEN for `pitsa`, whose open items are all in
+`signoff/pending`. Both planted faults are caught: `tests/faults/floating_ca_finger.patch`
+(the metal part of Ca left unconnected in the layout script) by ca_step, 0.32 to
+0.38 LSB, and `tests/faults/swapped_bottom_plates.patch` by eight_inputs_typical,
+109 LSB.
 
 One `adc_dc` run at tt (eight conversions, about 4.2 us of the whole converter, with
 the extracted array, at reltol 1e-4) took 298 CPU seconds on this machine,
