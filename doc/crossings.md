@@ -19,9 +19,9 @@ make crossings JOBS=2
 | fast_hot_slow_passives | ff | 1.32 V | 85 C | wcs |
 
 The corner list is `signoff/crossings/crossings.toml`, which includes
-`signoff/pitsa.toml`, so the rows are the same. `cdac_ac` simulates `cdac_half`
-from its extracted layout (the netlist in each run folder carries the
-extraction's coupling capacitors); the other benches are schematic only. The rows
+`signoff/pitsa.toml`, so the rows are the same. `cdac_ac` and `bootstrap` simulate `cdac_half` from its extracted layout (the
+netlist in each run folder carries the extraction's coupling capacitors);
+`comparator` and `driver` are schematic only. The rows
 with `at = {vdd = [1.08, 1.32]}` run again at both supply ends.
 
 ## Failures met, and what was done
