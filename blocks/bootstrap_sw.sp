@@ -3,13 +3,13 @@
 * voltage and the stress on every device stay the same over the supply range.
 
 * SAMPLE_B
-XINVN sample_b SAMPLE VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; drives the 46 fF kick capacitor besides a few gates
+XINVN sample_b SAMPLE VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; drives only the 46 fF kick capacitor, for a fast kick edge
 XINVP sample_b SAMPLE VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; about twice the NMOS for a balanced edge
 
 * RELEASE
 * Delayed copy of SAMPLE_B for the bottom-plate and well pull-downs. It rises through a
-* minimum PMOS into a MIM load, so it crosses Vth 0.35 ns after SAMPLE falls at fast_hot
-* and 1.7 ns at slow_cold, after the gate is below IN + Vth. It falls fast, so the
+* minimum PMOS into a MIM load, so it reaches 0.4 V 0.43 ns after SAMPLE falls at
+* fast_hot and 1.3 ns at slow_cold (adc_dc), after the gate is below IN + Vth. It falls fast, so the
 * bottom plate is let go at once when sampling starts.
 XRELEASEN release SAMPLE VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; clears the node in 0.1 ns at fast_hot, 0.25 ns at slow_cold
 XRELEASEP release SAMPLE VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u  ; minimum width sets the slow rise, short so its Miller charge stays small
@@ -39,7 +39,7 @@ XCBOT bottom VSS cap_cmim w=3.65u l=3.65u  ; 20 fF, halves that rise; IN charges
 * node sat 1.32 V above the bottom plate at the top of the supply range, and the CTRL
 * lag at sampling start put 1.53 V on XGATEUP at ss and -20 C.
 XCHARGE boost gate VREF boost sg13_lv_pmos w=0.3u l=0.3u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u  ; still refills 385 fF from 0 V within the first 41.7 ns clock at slow_cold
-XBOTTOM bottom release VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; lowers the bottom plate, boost and gate together within 2 ns
+XBOTTOM bottom release VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; lowers the bottom plate, boost and gate to 50 mV within 1.8 ns at fast_hot and 4.5 ns at slow_cold (adc_dc)
 
 * BOOST PATH
 XTOIN IN gate bottom body sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; lifts the bottom plate to IN in about 1 ns, isolated well

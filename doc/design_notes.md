@@ -150,6 +150,12 @@ fix that is in the design now.
 - **Square wave applied with the wrong sign.** The series burst sources of
   `adc_supply` were first wired with the wave reversed, so the phase table named
   the wrong polarity. Their node order was swapped and the run repeated.
+- **Planted fault stopped applying.** `tests/faults/swapped_bottom_plates.patch`
+  was written against the core's old side instances; once the sides took the
+  other TOP for the cross capacitor, its hunk no longer matched and the first
+  clean-clone CI run ended SIGNOFF FAIL on the faults check. The patch was
+  rewritten against the new netlist, and the next CI run caught it
+  (eight_inputs_typical 109 LSB).
 - **Clean ripple window overlapped the previous burst.** The window now runs from
   about 10 ns before sampling to the last decision of a clean conversion.
 - **First start-up code one LSB off at 0.300 V.** The input sat on the 668/669
