@@ -154,7 +154,7 @@ make mismatch   # adc_dc and the comparator with 30 seeds, outside CI
 
 `.ci/run` builds everything, runs `make test` and `make rules`, then `signoff run`
 on each configuration in `signoff/`. It fails on SIGNOFF FAIL or ERROR.
-On a clean clone it took 23.0 minutes on 8 cores (139 CPU minutes) and ended
+On a clean clone it took 24.9 minutes on 8 cores (147 CPU minutes) and ended
 SIGNOFF PASS for `cdac` and SIGNOFF OPEN for `pitsa`, whose open items are all in
 `signoff/pending`. Both planted faults are caught: `tests/faults/floating_ca_finger.patch`
 (the metal part of Ca left unconnected in the layout script) by ca_step, 0.32 to
