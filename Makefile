@@ -8,7 +8,7 @@ RTL := rtl/sar_ctrl.sv rtl/sar_cosim.sv
 COSIM := $(BUILD)/rtl/sar_cosim.vvp
 GDS := $(BUILD)/gds/cdac_half.gds
 
-.PHONY: all rtl gds rules adc_dc crossings mismatch test ci clean
+.PHONY: all rtl gds rules adc_dc crossings mismatch plots test ci clean
 
 all: rtl gds
 
@@ -27,6 +27,9 @@ blocks/ca_sizing.txt: blocks/ca_sizing.py
 $(GDS): layout/cdac_half.py blocks/ca_sizing.txt
 	mkdir -p $(dir $@)
 	$(PYTHON_EXE) layout/cdac_half.py $@
+
+# CONTROLLER FLOW
+-include flow/flow.mk
 
 rules: $(GDS)
 	$(PYTHON_EXE) layout/check_rules.py $(GDS)
@@ -50,6 +53,21 @@ mismatch: rtl gds
 	signoff sim signoff/mismatch/mismatch.toml adc_dc comparator --corner tt --samples 30 -j $(JOBS) \
 		--out $(BUILD)/mismatch | tee $(BUILD)/mismatch.log
 	$(PYTHON) scripts/mismatch_summary.py $(BUILD)/mismatch/spec | tee $(BUILD)/mismatch_summary.md
+
+# DATASHEET PLOTS
+# From the last whole sign-off run. matplotlib goes into a virtual environment of
+# its own, because the machines carry none.
+PLOT_RUN ?= $(BUILD)/signoff/pitsa
+PLOT_ENV := $(BUILD)/plotenv
+
+$(PLOT_ENV)/.installed:
+	python3 -m venv $(PLOT_ENV)
+	$(PLOT_ENV)/bin/pip install --quiet matplotlib
+	touch $@
+
+plots: $(PLOT_ENV)/.installed $(GDS)
+	$(PLOT_ENV)/bin/python scripts/plots.py $(PLOT_RUN) doc/plots
+	$(PYTHON_EXE) scripts/layout_png.py $(GDS) doc/plots/cdac_half.png
 
 test: rtl
 	$(PYTHON) -m unittest discover -s tests -v

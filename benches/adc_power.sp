@@ -1,7 +1,7 @@
-PITSA supply and reference power at 2 MS/s
+PITSA supply and reference power at 2 MS/s, controller on the kit's cell transistors
 .include $ROOT/blocks/comparator.sp
 .include $ROOT/blocks/pitsa_core.sp
-.include $ROOT/benches/converter.inc
+.include $ROOT/flow/sar_ctrl_cells.sp
 
 * SUPPLIES
 VDD vdd_source 0 pwl(0 0 20n {vdd})
@@ -11,9 +11,21 @@ VREF vref_source 0 pwl(0 0 20n {vref})
 RREF vref_source vref_wire 10
 LREF vref_wire vref 1n
 
+* CLOCK
+* 24 MHz from 50 ohm with 1 ns edges into a kit clock buffer
+.param tclk = 41.6667n
+VCLK clk_source 0 pulse(0 {vdd} 10n 1n 1n {tclk/2 - 1n} {tclk})
+RCLK clk_source clk_pad 50
+XBCLK clk_buf clk_pad vdd 0 sg13g2_buf_2
+XWCLK clk_buf 0 cparasitic c=5f
+
 * RESET AND START
-VRST rst_n 0 pwl(0 0 100n 0 101n {vdd})
-VSTART start 0 pwl(0 0 20n {vdd})
+* Released between the first two clock edges, so the controller arms on the
+* edges at 52 and 94 ns and raises SAMPLE on the falling edge at 115 ns
+VRST rst_source 0 pwl(0 0 30n 0 31n {vdd})
+RRST rst_source rst_n 50
+VSTART start_source 0 pwl(0 0 20n {vdd})
+RSTART start_source start 50
 
 * INPUT
 * A mid-range input, so that the DAC takes a mix of moves up and down
@@ -24,41 +36,132 @@ VINN inn_source 0 pwl(0 0 20n {vcm - vin/2})
 RINP inp_source inp 300
 RINN inn_source inn 300
 
+* CONVERTER
+XCORE vdd vref 0 inp inn sample cmp_clk cmp_en
++ p9 p8 p7 p6 p5 p4 p3 p2 p1 p0 cmp pitsa_core
+
+* CONTROLLER
+* The routed netlist on the kit's cells, with its extracted wire loads. A 0 V
+* source in its supply lead reads the controller's share of the VDD current.
+XCTRL clk_buf rst_n start cmp sample cmp_clk cmp_en
++ p9 p8 p7 p6 p5 p4 p3 p2 p1 p0
++ n9 n8 n7 n6 n5 n4 n3 n2 n1 n0
++ o9 o8 o7 o6 o5 o4 o3 o2 o1 o0 valid vdd_logic 0 sar_ctrl
+VLOGIC vdd vdd_logic 0
+
+* OUTPUT LOADS
+* DOUT and VALID go to the column logic, about 40 um of route and a flip-flop input
+XLO9 o9 0 cparasitic c=8f
+XLO8 o8 0 cparasitic c=8f
+XLO7 o7 0 cparasitic c=8f
+XLO6 o6 0 cparasitic c=8f
+XLO5 o5 0 cparasitic c=8f
+XLO4 o4 0 cparasitic c=8f
+XLO3 o3 0 cparasitic c=8f
+XLO2 o2 0 cparasitic c=8f
+XLO1 o1 0 cparasitic c=8f
+XLO0 o0 0 cparasitic c=8f
+XLVALID valid 0 cparasitic c=8f
+
 * WINDOW
-* One whole conversion, from the second SAMPLE rise to the third
-.param tfrom = {10.5n + 16.5*tclk}
+* One period of 12 clocks, a quarter clock after the first and the second SAMPLE
+* rise. The first conversion has no DAC return at its start, so the window takes
+* the return and the switch turn-on at its end, and these settle well within the
+* quarter clock at its start.
+.param tsample = {10.5n + 2.5*tclk}
+.param tfrom = {tsample + tclk/4}
 .param tto = {tfrom + 12*tclk}
+.param tstop = {tto + 1n}
+.csparam tclk = {tclk}
+.csparam tsample = {tsample}
 .csparam tfrom = {tfrom}
 .csparam tto = {tto}
+.csparam tstop = {tstop}
 .csparam vdd = {vdd}
 .csparam vref = {vref}
+.csparam vin = {vin}
 
+* At the default reltol of 1e-3 the step collapsed on the first clock edges
+* after reset (timestep too small at vdd_wire, with trap and with gear)
 .option method=gear reltol=1e-4
 
 .control
-save i(VDD) i(VREF) v(code)
-tran 0.2n $&tto 0 1n
+save i(VDD) i(VREF) i(VLOGIC) v(sample) v(cmp_clk) v(valid) v(o9) v(o8) v(o7) v(o6) v(o5)
++ v(o4) v(o3) v(o2) v(o1) v(o0)
+tran 0.2n $&tstop 0 1n
 if length(time) = 0
   quit 1
 end
+let tlast = time[length(time) - 1]
+if tlast < tstop - 1p
+  echo "error: the transient stopped at $&tlast s"
+  quit 1
+end
 
+* SAMPLING WINDOW
+* The window must open and close at SAMPLE rises, so that it holds exactly
+* one conversion of the controller on transistors
+let rise_1 = -1
+let rise_2 = -1
+meas tran rise_1 when v(sample)={vdd/2} rise=1 > /dev/null
+meas tran rise_2 when v(sample)={vdd/2} rise=2 > /dev/null
+if rise_1 < 0 | rise_2 < 0
+  echo "error: SAMPLE did not rise twice"
+  quit 1
+end
+let window_error_ns = 99
+let window_error_ns = 1e9*(abs(rise_1 - tsample) + abs(rise_2 - tsample - 12*tclk))
+if window_error_ns > 3
+  echo "error: SAMPLE rose at $&rise_1 and $&rise_2 s, outside the window"
+  quit 1
+end
+
+* CODE
+* DOUT is registered on the edge that raises SAMPLE again
+let code = 0
+let weight = 1
+let tcode = tto
+foreach bit o0 o1 o2 o3 o4 o5 o6 o7 o8 o9
+  let level = -99
+  meas tran level find v($bit) at=$&tcode > /dev/null
+  if level < -1
+    echo "error: no level on $bit"
+    quit 1
+  end
+  if level > vdd/2
+    let code = code + weight
+  end
+  let weight = 2*weight
+end
+
+* POWER
 let idd = -99
 let iref = -99
+let ilogic = -99
 meas tran idd avg i(VDD) from=$&tfrom to=$&tto > /dev/null
 meas tran iref avg i(VREF) from=$&tfrom to=$&tto > /dev/null
-if idd = -99 | iref = -99
+meas tran ilogic avg i(VLOGIC) from=$&tfrom to=$&tto > /dev/null
+if idd = -99 | iref = -99 | ilogic = -99
   echo "error: supply current not measured"
   quit 1
 end
 
 let vdd_power = -idd*vdd*1e6
 let vref_power = -iref*vref*1e6
-* The controller runs in d_cosim, which draws no supply current. power_uw,
-* the row's figure, is printed only once the routed logic runs on the kit's
-* cell transistors, so this run gives the analog part alone.
-let analog = vdd_power + vref_power
-echo "analog_power_uw = $&analog"
+let logic_power = ilogic*vdd*1e6
+let vdd_analog_power = vdd_power - logic_power
+let power = vdd_power + vref_power
+
+* Expected code 512 + vin*(967 - 57)/1.7 V, from the designed end codes at
+* -0.85 and +0.85 V
+let expected = 512 + vin*(967 - 57)/1.7
+let reference_error = abs(code - expected)
+echo "code = $&code"
+echo "reference_code_error_lsb = $&reference_error"
+echo "power_uw = $&power"
 echo "vdd_power_uw = $&vdd_power"
 echo "vref_power_uw = $&vref_power"
+echo "logic_power_uw = $&logic_power"
+echo "vdd_analog_power_uw = $&vdd_analog_power"
 .endc
 .end

@@ -33,7 +33,9 @@ covers each today. A finding whose run does not exist yet says so.
        estimates) sizes Ca and feeds the model. The unit is 7 x 7 um. C_pM has a
        budget by term and the preamp gain is held at 4 to 5.
      - ``cdac_ac`` prints C_pM by term, ``cpl_ff``, ``cu_ff`` and ``ca_ff`` on the
-       loaded array (row ``cpm_ratio``). The model bench is not built yet.
+       loaded array (row ``cpm_ratio``). The ``model`` bench takes every
+       capacitance of the model from AC runs of the same loaded array with the
+       extracted ``cdac_half`` at each corner.
    * - R3
      - One drawn Ca cannot hold both capacitor corners: 0.42 LSB at slow_cold and
        0.51 LSB at fast_hot with C_pL = 30 fF and 10 fF of fixed coupling.
@@ -42,7 +44,8 @@ covers each today. A finding whose run does not exist yet says so.
        the fixed share of C_L over 31 (``blocks/ca_sizing.py``).
      - ``cdac_ac`` prints ``ca_dnl_lsb``, 31 (C_L - 31 Ca) / (C_L + Ca), on the
        extracted array with its loads, held to 0.25 LSB at every corner by the own
-       row ``ca_step``. The model's ``dnl_systematic`` row is not built yet.
+       row ``ca_step``, and the model's rows ``dnl_systematic`` and
+       ``inl_systematic`` at slow_cold and fast_hot.
    * - R4
      - Four lumped parameters cannot carry per-bit couplings. 0.3 fF from one MSB
        bottom plate to TOP moves DNL by 0.17 LSB.
@@ -50,15 +53,21 @@ covers each today. A finding whose run does not exist yet says so.
      - The model takes each bottom-plate net's capacitance to TOP and to XL from
        AC runs. TOP and XL straps stay off other units' Metal5.
      - The drawn array keeps TOP and XL straps over their own half only
-       (``layout/cdac_half.py``). The per-bit couplings wait for the model and
-       its ``model_agreement`` row, which are not built yet.
+       (``layout/cdac_half.py``). The ``model`` bench drives each bottom-plate
+       net in turn and solves the two top-plate nodes with every c_iT and c_iX.
+       Row ``model_agreement`` compares its max DNL with the DNL of bit weights
+       from a transient of the same array with ``cdac_driver``. The planted
+       fault ``b0_route_on_top`` (4 fF from B0 to TOP) moves ``dnl_systematic``
+       to 1.7 LSB while ``ca_step`` does not move.
    * - R5
      - d_cosim draws no supply current, so the power row would leave out 20 to
        35 uW of logic.
      - Serious
-     - ``adc_power`` prints only the analog part until the routed controller runs
-       on the kit's cell transistors.
-     - Row ``power`` stays pending with that reason (analog part 69.5 uW at tt).
+     - ``adc_power`` runs the routed controller as the kit's cells
+       (``flow/sar_ctrl_cells.sp``, typed out by ``flow/cells_netlist.py`` with
+       the routed wire loads) in place of d_cosim, from the same VDD.
+     - Row ``power``. Own row ``routed_netlist_current`` holds the committed
+       netlist to the one typed out of the routed result in the same run.
    * - R6
      - If reset leaves SAMPLE high, the boost capacitor never charges and the
        first sample is lost.
@@ -66,7 +75,10 @@ covers each today. A finding whose run does not exist yet says so.
      - Reset forces SAMPLE and CMP_EN low and the sampling code. Two clocks after
        reset release only arm the controller.
      - ``adc_powerup`` starts from 0 V on every supply (row ``startup``). The
-       Icarus reset test is not built yet.
+       Icarus reset test ``tb/sar_ctrl_reset_tb.sv`` asserts reset at power-up
+       and in each of the 24 clock phases of a conversion (row ``logic_reset``),
+       and the logic bench checks at least one clock with SAMPLE low after each
+       reset (row ``logic_bench``).
    * - R7
      - At exactly 0 V the first decision has no input, so a disturbance moves the
        supply row's code by 2.
@@ -86,7 +98,9 @@ covers each today. A finding whose run does not exist yet says so.
      - The model bench cannot take the comparator noise from another bench.
      - Minor
      - The model bench lists the preamp and runs ``.noise`` itself.
-     - Not built yet. ``comparator`` prints the noise estimate on its own.
+     - The ``model`` bench runs ``.noise`` on the preamp with its latch in its
+       own deck at each corner (stretch row ``sndr_nyquist``). ``comparator``
+       prints the same estimate on its own.
    * - R10
      - Through 25 ohm, VREF settled within 15 ns only for 60 to 170 pF of decap.
      - Minor
@@ -125,8 +139,9 @@ A second reading of the plan found three more cases. All three held.
      - SAMPLE now falls on the falling clock edge inside cycle 1, 20.8 ns before
        the first comparison. SAMPLE rises on the falling edge in cycle 11, so
        tracking keeps two clocks (83 ns).
-     - ``rtl/sar_ctrl.sv``. The self-checking logic bench that will hold the
-       timing is not built yet.
+     - ``rtl/sar_ctrl.sv``. The self-checking logic bench checks that SAMPLE
+       falls on the falling edge inside cycle 1 of every conversion (row
+       ``logic_bench``).
    * - C3
      - The supply row's input at +0.5 LSB hides a disturbed MSB decision (a move of
        one code), and an unaligned square wave can miss the sensitive instants.

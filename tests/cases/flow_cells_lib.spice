@@ -1,0 +1,21 @@
+.subckt sg13g2_inv_1 Y A VDD VSS
+XN0 Y A VSS VSS sg13_lv_nmos w=740.00n l=130.00n ng=1 m=1
+XP0 Y A VDD VDD sg13_lv_pmos w=1.12u l=130.00n ng=1 m=1
+.ends
+.subckt sg13g2_buf_1 X A VDD VSS
+XN0 net1 A VSS VSS sg13_lv_nmos w=550.00n l=130.00n ng=1 m=1
+XN1 X net1 VSS VSS sg13_lv_nmos w=740.00n l=130.00n ng=1 m=1
+XP0 net1 A VDD VDD sg13_lv_pmos w=840.00n l=130.00n ng=1 m=1
+XP1 X net1 VDD VDD sg13_lv_pmos w=1.12u l=130.00n ng=1 m=1
+.ends
+.subckt sg13g2_dfrbpq_1 Q CLK D RESET_B VDD VSS
+XN0 Q D VSS VSS sg13_lv_nmos w=740.00n l=130.00n ng=1 m=1
+XP0 Q CLK VDD VDD sg13_lv_pmos w=1.12u l=130.00n ng=1 m=1
+XN1 Q RESET_B VSS VSS sg13_lv_nmos w=420.00n l=130.00n ng=1 m=1
+.ends
+.subckt sg13g2_antennanp A VDD VSS
+XD1 VSS A dantenna l=780n w=780n m=1
+XD0 A VDD dpantenna l=1.34u w=1.05u m=1
+.ends
+.subckt sg13g2_fill_1 VDD VSS
+.ends

@@ -162,6 +162,47 @@ fix that is in the design now.
   edge at tt, and the looser solver tolerance alone gave 669 668 668 668. The
   input moved to 0.301 V, off the edge, where all four codes agree.
 
+## Model
+
+- **Bit weights from single-bit moves disagreed with the AC weights by 0.9 LSB.**
+  Moving one bit at a time from the sampling code swings TOP by up to 0.49 V,
+  where the preamp input capacitance is no longer its value at balance, and the
+  B9 weight read 0.4% high (max DNL from the measured weights 0.98 LSB against the
+  model's 0.047 LSB). The transient now takes one real sample and hold per bit
+  and crosses the carry into that bit and back, with TOP within about 1 LSB of
+  the point where the comparator decides. Half the difference of the two steps
+  cancels the leakage drift, and the bench fails if TOP moves more than 0.01 LSB
+  in the last 5 ns before a read.
+- **C_pM of the model is 78.0 fF at tt, against 67.6 fF in `cdac_ac`.** The model
+  drives TOP_P and TOP_N in antiphase, as a conversion does, and the preamp's
+  differential input then carries its Miller part. `cdac_ac` holds the other
+  input at DC. The difference moves the gain, not the DNL.
+- **Model gain error 0.3% above that of `adc_dc`.** The model's gain is the
+  small-signal one at balance, while `adc_dc` takes its endpoint line through
+  inputs of +-0.85 V, over which the preamp leaves balance and its Miller part
+  drops. A scratch ramp of the comparator inputs in antiphase over +-0.425 V a
+  side at tt gave 23.9 fF of average input capacitance against 27.1 fF at
+  balance, which accounts for 0.13% of the gap. The rest was not traced.
+
+## Controller on the kit's cells
+
+- **Timestep too small at the first clock edges after reset.** With the routed
+  controller in `adc_power`, the transient stopped at 52 ns (trap and gear at the
+  default reltol) and at 73 ns (gear with 1 pF added at the supply wire node).
+  At `reltol=1e-4` with gear it runs through, at about 1.4 CPU seconds a
+  simulated ns.
+- **Power window without a DAC return.** The first conversion after reset has no
+  return to the sampling code at its start, so a window from one SAMPLE rise to
+  the next left out the return at its end and read VREF at 57.0 uW. The window
+  now starts and ends a quarter clock after the SAMPLE rises, so it holds one of
+  each event of the 12-clock period.
+- **Code read as 0 in the power run.** DOUT is registered on the edge that raises
+  SAMPLE again, so it was read 5 ns too early. It is read at the end of the
+  window now, and the own row `power_reference` holds the code.
+- **`$isunknown` reported an unknown on known bits** in Icarus 13 for some
+  concatenations, which failed the first reset test run falsely. The benches
+  count unknown bits with `$countbits` instead.
+
 ## Run time and solver tolerance
 
 - **One eight-input run took 194 CPU seconds at tt**, over the plan's three CPU
