@@ -64,15 +64,18 @@ XLO0 o0 0 cparasitic c=8f
 XLVALID valid 0 cparasitic c=8f
 
 * WINDOW
-* One period of 12 clocks, a quarter clock after the first and the second SAMPLE
-* rise. The first conversion has no DAC return at its start, so the window takes
-* the return and the switch turn-on at its end, and these settle well within the
-* quarter clock at its start.
+* One period of 12 clocks, from a quarter clock after the rising edge of cycle 0
+* of the first conversion to the same point of the second. The first conversion
+* has no DAC return at its start, and the controller enables the preamp on that
+* rising edge, so the window takes the return and the switch turn-on at its end,
+* and every event at its edges settles within the 10 ns quarter clock.
 .param tsample = {10.5n + 2.5*tclk}
-.param tfrom = {tsample + tclk/4}
+.param tfrom = {tsample + 0.75*tclk}
 .param tto = {tfrom + 12*tclk}
+.param tcode = {tsample + 12*tclk + 10n}
 .param tstop = {tto + 1n}
 .csparam tclk = {tclk}
+.csparam tcode = {tcode}
 .csparam tsample = {tsample}
 .csparam tfrom = {tfrom}
 .csparam tto = {tto}
@@ -82,13 +85,16 @@ XLVALID valid 0 cparasitic c=8f
 .csparam vin = {vin}
 
 * At the default reltol of 1e-3 the step collapsed on the first clock edges
-* after reset (timestep too small at vdd_wire, with trap and with gear)
+* after reset (timestep too small at vdd_wire, with trap and with gear). At
+* slow_cold it still collapsed at reltol 1e-4 where a clock fall crossed the
+* clock buffer's threshold after the step had grown to 250 ps, so the step is
+* held to 0.2 ns.
 .option method=gear reltol=1e-4
 
 .control
 save i(VDD) i(VREF) i(VLOGIC) v(sample) v(cmp_clk) v(valid) v(o9) v(o8) v(o7) v(o6) v(o5)
 + v(o4) v(o3) v(o2) v(o1) v(o0)
-tran 0.2n $&tstop 0 1n
+tran 0.2n $&tstop 0 0.2n
 if length(time) = 0
   quit 1
 end
@@ -109,9 +115,11 @@ if rise_1 < 0 | rise_2 < 0
   echo "error: SAMPLE did not rise twice"
   quit 1
 end
-let window_error_ns = 99
-let window_error_ns = 1e9*(abs(rise_1 - tsample) + abs(rise_2 - tsample - 12*tclk))
-if window_error_ns > 3
+let period_error_ns = 99
+let delay_ns = 99
+let period_error_ns = 1e9*abs(rise_2 - rise_1 - 12*tclk)
+let delay_ns = 1e9*(rise_1 - tsample)
+if period_error_ns > 0.5 | delay_ns < 0 | delay_ns > 5
   echo "error: SAMPLE rose at $&rise_1 and $&rise_2 s, outside the window"
   quit 1
 end
@@ -120,7 +128,6 @@ end
 * DOUT is registered on the edge that raises SAMPLE again
 let code = 0
 let weight = 1
-let tcode = tto
 foreach bit o0 o1 o2 o3 o4 o5 o6 o7 o8 o9
   let level = -99
   meas tran level find v($bit) at=$&tcode > /dev/null

@@ -189,16 +189,26 @@ fix that is in the design now.
 - **Timestep too small at the first clock edges after reset.** With the routed
   controller in `adc_power`, the transient stopped at 52 ns (trap and gear at the
   default reltol) and at 73 ns (gear with 1 pF added at the supply wire node).
-  At `reltol=1e-4` with gear it runs through, at about 1.4 CPU seconds a
-  simulated ns.
+  At `reltol=1e-4` with gear it ran through at tt, but at slow_cold it stopped at
+  573 ns, where a clock fall crossed the threshold of the clock buffer just after
+  the step had doubled to 250 ps. With the step held to 0.2 ns it runs through at
+  every corner, at about 1.3 CPU seconds a simulated ns.
 - **Power window without a DAC return.** The first conversion after reset has no
   return to the sampling code at its start, so a window from one SAMPLE rise to
-  the next left out the return at its end and read VREF at 57.0 uW. The window
-  now starts and ends a quarter clock after the SAMPLE rises, so it holds one of
-  each event of the 12-clock period.
+  the next left out the return at its end and read VREF at 57.0 uW. The
+  controller also enables the preamp on the rising edge of cycle 0, half a clock
+  into that window. The window now runs from a quarter clock after that edge to
+  the same point of the next conversion, so it holds one of each event of the
+  12-clock period with the preamp on.
 - **Code read as 0 in the power run.** DOUT is registered on the edge that raises
-  SAMPLE again, so it was read 5 ns too early. It is read at the end of the
-  window now, and the own row `power_reference` holds the code.
+  SAMPLE again, so it was read 5 ns too early. It is read 10 ns after that edge
+  now, and the own row `power_reference` holds the code.
+- **Checks of the power run that did not run.** The window check used `tclk`,
+  which was not passed to the control section, so its `let` failed and the check
+  was skipped with only a warning. The code read took a level below 0 V as a
+  failed measure, and the tt run stopped at the first low bit (o0), whose level
+  was not above 0 V. The check now starts from a failing value, and a failed
+  measure is one below -1 V.
 - **`$isunknown` reported an unknown on known bits** in Icarus 13 for some
   concatenations, which failed the first reset test run falsely. The benches
   count unknown bits with `$countbits` instead.
