@@ -229,3 +229,68 @@ crossings``, ``doc/crossings.md``).
      - ``layout/check_rules.py`` measures LU.b and the wide-metal spacing rules on
        the drawn array.
      - ``make rules`` in CI and ``tests/test_rules.py``.
+
+Review of the model and the controller on the kit's cells
+---------------------------------------------------------
+
+A reading of the ``adc_power`` waveforms and of the model bench's bit-weight
+transient at slow_cold and fast_hot found P1 to P5. P6 was found by planting
+slips in a scratch copy of the controller.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - P1
+     - ``adc_power`` at slow_cold stopped at 573 ns (timestep too small) where a
+       clock fall crossed the clock buffer's threshold after the step had grown to
+       250 ps.
+     - Minor
+     - The time step is held to 0.2 ns. The row is set at tt, but the bench must
+       run at every corner.
+     - ``adc_power`` at all three corners outside CI (datasheet, power section);
+       row ``power`` at tt in CI.
+   * - P2
+     - The window check of ``adc_power`` never ran, because ``tclk`` did not
+       reach the control section and the failed ``let`` gave only a warning. The
+       code read took a low DOUT bit for a failed measure.
+     - Serious
+     - ``tclk`` is passed. Each check starts from a failing value, and the period
+       of the two SAMPLE rises is checked against 12 clocks.
+     - Own row ``power_reference`` (the code of the power run).
+   * - P3
+     - The power window of the first conversion after reset held the preamp
+       enable half a clock into it, so VREF read about 1.4 uW low at fast_hot.
+     - Minor
+     - The window runs from a quarter clock after the rising edge of cycle 0 to
+       the same point of the next conversion.
+     - Row ``power``.
+   * - P4
+     - Power at fast_hot is 170.0 uW against the plan's budget of 150 uW, because
+       the routed controller takes 85.5 uW against about 30 uW in the budget.
+     - Minor
+     - None. The row is 400 uW at tt, where the converter takes 135.4 uW. The
+       controller's budget was set before it was synthesized. At tt it takes
+       65.3 uW, with 39 flip-flops, a latch and 12 clock-tree buffers at 24 MHz.
+     - ``adc_power`` at fast_hot outside CI (datasheet).
+   * - P5
+     - In the bit-weight transient, the inputs sampled to cross the B8 carry
+       land 0.5 to 1.5 LSB from the comparison point at slow_cold, because the
+       DAC's absolute level in the transient differs from the AC model by about
+       0.4% in gain.
+     - Minor
+     - None. The weights come from the carry steps, which do not depend on
+       where the carry is crossed, and the two DNL figures agree within 0.003 LSB.
+     - Row ``model_agreement``.
+   * - P6
+     - The logic bench passes a controller that raises CMP_EN on the first clock
+       after reset instead of the third.
+     - Minor
+     - None. Only the preamp's start-up before the first comparison needs CMP_EN,
+       and an earlier enable costs power only. No row holds its timing.
+     - Not covered; kept here as a known miss of the logic bench.
