@@ -112,7 +112,7 @@ from the same VDD.
 ## Results
 
 The figures below come from the whole sign-off run of `.ci/run` on a clean clone
-of commit 706ead0 (`signoff run signoff/pitsa.toml`, report in
+of commit 12127c2 (`signoff run signoff/pitsa.toml`, report in
 `build/signoff/pitsa/report.json`), which ended SIGNOFF PASS with every row met.
 Every block is simulated from its schematic except `cdac_half`, which every bench
 simulates from its extracted layout. Rows marked own are the project's additions
@@ -218,8 +218,8 @@ The `flow` bench fails on a stale copy (row `routed_netlist_current`).
 
 `.ci/run` builds everything, runs `make test` and `make rules`, then `signoff run`
 on each configuration in `signoff/`. It fails on SIGNOFF FAIL or ERROR.
-On a clean clone of 706ead0 it took 27.4 minutes on 8 cores (148 CPU minutes) and
-ended SIGNOFF PASS for both `cdac` and `pitsa` (spec 1391 s, faults 242 s). The
+On a clean clone of 12127c2 it took 26.0 minutes on 8 cores (136 CPU minutes) and
+ended SIGNOFF PASS for both `cdac` and `pitsa` (spec 1305 s, faults 245 s). The
 four planted faults are caught: `tests/faults/b0_route_on_top.patch` (the B0
 route load tied to TOP) by dnl_systematic, 1.69 to 1.70 LSB,
 `tests/faults/floating_ca_finger.patch` (the metal part of Ca left unconnected in
@@ -228,10 +228,10 @@ the layout script) by ca_step, 0.32 to 0.38 LSB,
 `tests/faults/stale_dout_lsb.patch` (DOUT loaded before its last decision) by
 logic_bench, 257 failures.
 
-One run, on one thread, took about 290 s for `adc_dc`, 560 to 580 s for
-`adc_supply`, 745 s for `adc_power` (the controller on the kit's cells, about
-1.2 CPU seconds a simulated ns), 196 s for the `flow` bench (the stock flow on one
-thread and its timing) and 41 s for the `model` bench, read from the start and end
+In that run, one run on one thread took 238 to 247 s for `adc_dc`, 527 to 541 s
+for `adc_supply`, 710 s for `adc_power` (the controller on the kit's cells, about
+1.1 CPU seconds a simulated ns), 171 s for the `flow` bench (the stock flow on one
+thread and its timing) and 37 s for the `model` bench, read from the start and end
 times of the run folders' logs. The `adc_supply` runs, which the sign-off starts
 after the `adc_dc` runs, set the length of the whole run.
 

@@ -11,7 +11,7 @@ StrongARM latch makes the ten decisions. The SAR controller is synthesized logic
 on the kit's standard cells.
 
 Unless a table says otherwise, the figures below come from the whole sign-off
-run of `.ci/run` on a clean clone of commit 706ead0 (`signoff run
+run of `.ci/run` on a clean clone of commit 12127c2 (`signoff run
 signoff/pitsa.toml`, which ended SIGNOFF PASS), and each names its source: the
 Python model with parameters simulated at the same corner on the extracted array,
 the transistor schematic with the extracted DAC array, or the routed controller.

@@ -192,7 +192,7 @@ fix that is in the design now.
   At `reltol=1e-4` with gear it ran through at tt, but at slow_cold it stopped at
   573 ns, where a clock fall crossed the threshold of the clock buffer just after
   the step had doubled to 250 ps. With the step held to 0.2 ns it runs through at
-  every corner, at about 1.2 CPU seconds a simulated ns.
+  every corner, at about 1.1 to 1.3 CPU seconds a simulated ns.
 - **Power window without a DAC return.** The first conversion after reset has no
   return to the sampling code at its start, so a window from one SAMPLE rise to
   the next left out the return at its end and read VREF at 57.0 uW. The
