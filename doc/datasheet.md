@@ -168,6 +168,14 @@ and the decap's gate current.
 
 ## Linearity
 
+The DNL and INL curves are the model's at each corner, against the endpoint line.
+The largest steps sit at the MSB-half transitions (every 32 codes), where the
+residual of Ca and the per-bit couplings of the drawn array show. The histogram
+is max |DNL| over the 500 mismatch arrays at tt, and the transfer plot is the
+eight inputs of `adc_dc` with their distance from the endpoint line. The plots are
+made by `make plots` (`scripts/plots.py` and `scripts/layout_png.py`) from the
+sign-off run's folder.
+
 ![DNL and INL](plots/linearity.png)
 
 ![max DNL over mismatch](plots/mismatch_dnl.png)
