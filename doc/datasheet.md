@@ -169,8 +169,9 @@ and the decap's gate current.
 ## Linearity
 
 The DNL and INL curves are the model's at each corner, against the endpoint line.
-The largest steps sit at the MSB-half transitions (every 32 codes), where the
-residual of Ca and the per-bit couplings of the drawn array show. The histogram
+The largest steps, 0.047 LSB at tt, repeat every 64 codes, with steps of
+0.012 LSB every 32 codes between them. Both come from the weights that the AC runs
+give each bit of the drawn array with its own couplings. The histogram
 is max |DNL| over the 500 mismatch arrays at tt, and the transfer plot is the
 eight inputs of `adc_dc` with their distance from the endpoint line. The plots are
 made by `make plots` (`scripts/plots.py` and `scripts/layout_png.py`) from the
