@@ -6,7 +6,8 @@ SHELL := bash
 
 RTL := rtl/sar_ctrl.sv rtl/sar_cosim.sv
 COSIM := $(BUILD)/rtl/sar_cosim.vvp
-GDS := $(BUILD)/gds/cdac_half.gds
+DRAWN := cdac_half
+GDS := $(DRAWN:%=$(BUILD)/gds/%.gds)
 
 .PHONY: all rtl gds rules adc_dc crossings mismatch plots test ci clean
 
@@ -18,15 +19,18 @@ $(COSIM): $(RTL)
 	mkdir -p $(dir $@)
 	iverilog -g2012 -Wall -o $@ -s sar_cosim $(RTL)
 
-# DAC ARRAY
+# LAYOUTS
+# One klayout.db script a drawn block
 gds: $(GDS)
 
 blocks/ca_sizing.txt: blocks/ca_sizing.py
 	$(PYTHON) blocks/ca_sizing.py > $@
 
-$(GDS): layout/cdac_half.py blocks/ca_sizing.txt
+$(BUILD)/gds/cdac_half.gds: blocks/ca_sizing.txt
+
+$(BUILD)/gds/%.gds: layout/%.py
 	mkdir -p $(dir $@)
-	$(PYTHON_EXE) layout/cdac_half.py $@
+	$(PYTHON_EXE) $< $@
 
 # CONTROLLER FLOW
 -include flow/flow.mk
@@ -67,7 +71,9 @@ $(PLOT_ENV)/.installed:
 
 plots: $(PLOT_ENV)/.installed $(GDS)
 	$(PLOT_ENV)/bin/python scripts/plots.py $(PLOT_RUN) doc/plots
-	$(PYTHON_EXE) scripts/layout_png.py $(GDS) doc/plots/cdac_half.png
+	for cell in $(DRAWN); do \
+		$(PYTHON_EXE) scripts/layout_png.py $(BUILD)/gds/$$cell.gds doc/plots/$$cell.png || exit 1; \
+	done
 
 test: rtl
 	$(PYTHON) -m unittest discover -s tests -v

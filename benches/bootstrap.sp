@@ -29,14 +29,18 @@ VLEVEL level 0 PWL(0n 0 10n 0.1 352n 0.1 353n 0.25 852n 0.25 853n 0.4 1352n 0.4 
 RLEVEL level inr 300
 VPROBE probe 0 PWL(0n 0 10n 0.3 352n 0.3 353n 0.45 852n 0.45 853n 0.6 1352n 0.6 1353n 0.45 1852n 0.45 1853n 0.6 2352n 0.6 2353n 0.75 2852n 0.75 2853n 0.9 3352n 0.9 3353n 0.175 3852n 0.175 3853n 1.025)
 RPROBE probe topr 1k
-XSWR vdd vrefc vss sample inr topr tops bootstrap_sw
+XSWR vdd vrefc vss sample inr topr tops bodyr bottomr bootstrap_sw
+XWELLR bodyr vdd cparasitic c=12f
+XWELLBR bottomr vdd cparasitic c=3f
 XDACN topr xln vss vrefc vrefc vrefc vrefc bln bln bln bln bln vss cdac_half
 XRSTN vdd vss vrefc sample xln xl_reset
 
 * HOLD SIDE (P)
 VHOLD hold 0 PWL(0n 0 10n 0.6 352n 0.6 353n 1.05 852n 1.05 853n 0.15 1352n 0.15 1353n 0.6 1852n 0.6 1853n 1.05 2352n 1.05 2353n 0.15 2852n 0.15 2853n 0.6 3352n 0.6 3353n 1.025 3852n 1.025 3853n 0.175)
 RHOLD hold ins 300
-XSWS vdd vrefc vss sample ins tops topr bootstrap_sw
+XSWS vdd vrefc vss sample ins tops topr bodys bottoms bootstrap_sw
+XWELLS bodys vdd cparasitic c=12f
+XWELLBS bottoms vdd cparasitic c=3f
 XDACP tops xlp bm4 bm30 bm30 bm30 bm30 blp blp blp blp blp vss cdac_half
 XRSTP vdd vss vss sample xlp xl_reset
 
@@ -58,11 +62,38 @@ XDRM30 bm30 in_m30 vrefc vss sg13g2_inv_4
 XDRLP blp in_lp vrefc vss sg13g2_inv_4
 XDRLN bln in_ln vrefc vss sg13g2_inv_4
 
+* WAKE SIDE (W)
+* A standby with the reference off: VDD has been up for long, SAMPLE is held low, the
+* CTRL, gate and boost nodes start at 0 V, and VREF steps up through its own source
+* impedance and decap at 200 ns. VDD has its own source here, because a VDD ramp kicks
+* CTRL up through SAMPLE_B and hides the case. The gate must stay on the bottom plate
+* for the whole microsecond after the step.
+VDDW vddw_src 0 {vdd}
+RVDDW vddw_src vddw_l 1
+LVDDW vddw_l vddw 1n
+VREFW vrefw_src 0 PWL(0 0 200n 0 201n {vref})
+RVREFW vrefw_src vrefw_l 10
+LVREFW vrefw_l vrefw 1n
+XDECAPW vddw vrefw vss decap
+VSAMPLEW samplew_src 0 0
+RSAMPLEW samplew_src samplew_in 50
+XBUFW samplew samplew_in vddw vss sg13g2_buf_4
+VINW inw_src 0 0.6
+RINW inw_src inw 300
+XSWW vddw vrefw vss samplew inw topw topw bodyw bottomw bootstrap_sw  ; its own TOP stands in for the partner at CROSS
+XWELLW bodyw vddw cparasitic c=12f
+XWELLBW bottomw vddw cparasitic c=3f
+XDACW topw xlw vss vrefw vrefw vrefw vrefw vss vss vss vss vss vss cdac_half
+XRSTW vddw vss vss samplew xlw xl_reset
+.ic v(xsww.ctrl)=0 v(xsww.gate)=0 v(xsww.boost)=0 v(bottomw)=0
+
 .option method=gear reltol=1e-4
 .save v(vdd) v(vss) v(vrefc) v(sample) v(inr) v(topr) v(probe) v(hold) v(ins) v(tops) v(xln) v(xlp)
-.save v(xswr.sample_b) v(xswr.release) v(xswr.gate) v(xswr.boost) v(xswr.bottom) v(xswr.body) v(xswr.ctrl) v(xswr.ctrl_stack)
-.save v(xsws.sample_b) v(xsws.release) v(xsws.gate) v(xsws.boost) v(xsws.bottom) v(xsws.body) v(xsws.ctrl) v(xsws.ctrl_stack)
+.save v(xswr.sample_b) v(xswr.release) v(xswr.gate) v(xswr.boost) v(bottomr) v(bodyr) v(xswr.ctrl) v(xswr.ctrl_stack)
+.save v(xsws.sample_b) v(xsws.release) v(xsws.gate) v(xsws.boost) v(bottoms) v(bodys) v(xsws.ctrl) v(xsws.ctrl_stack)
 .save v(xrstn.sample_b) v(xrstp.sample_b) v(xrstn.stack) v(xrstp.stack)
+.save v(xswr.gate_stack) v(xsws.gate_stack) v(vrefw) v(inw) v(inw_src) v(topw)
+.save v(xsww.gate) v(bottomw) v(xsww.boost) v(xsww.ctrl)
 
 .control
 tran 1n 4160n
@@ -133,6 +164,16 @@ let pedestal_diff = abs(pedestal_high - pedestal_low)
 let dip_max = vecmax(dip)
 let charge_max = vecmax(charge)
 
+* WAKE
+* From 500 ns after the VREF step to the end of the microsecond
+let woke = (time ge 700e-9) * (time le 1200e-9)
+let wake_gate = -1000
+let wake_in = -1000
+if mean(woke) > 0
+  let wake_gate = 1000 * vecmax(abs(v(xsww.gate) - v(bottomw)) * woke)
+  let wake_in = 1e6 * mean((v(inw_src) - v(inw)) / 300 * woke) / mean(woke)
+end
+
 * DEVICE TERMINALS
 * Each group of four is one MOS as D G S B. The largest spread among the four nodes over
 * the run is the worst voltage between any two of its terminals.
@@ -142,20 +183,22 @@ let slot = 0
 foreach node
 + xswr.sample_b sample vss vss  xswr.sample_b sample vdd vdd
 + xswr.release sample vss vss  xswr.release sample vdd vdd
-+ topr xswr.gate inr xswr.body  xswr.body xswr.gate inr xswr.body  xswr.body xswr.release xswr.bottom xswr.bottom
-+ xswr.boost xswr.gate vrefc xswr.boost  xswr.bottom xswr.release vss vss
-+ inr xswr.gate xswr.bottom xswr.body  inr sample xswr.bottom vss
-+ xswr.gate xswr.ctrl xswr.boost xswr.boost  xswr.gate xswr.ctrl xswr.bottom xswr.bottom
-+ xswr.ctrl xswr.gate xswr.bottom xswr.bottom  xswr.ctrl xswr.gate xswr.boost xswr.boost
-+ xswr.ctrl vdd xswr.ctrl_stack xswr.bottom  xswr.ctrl_stack sample xswr.bottom xswr.bottom
++ topr xswr.gate inr bodyr  bodyr xswr.gate inr bodyr  bodyr xswr.release bottomr bottomr
++ xswr.boost xswr.gate vrefc xswr.boost  bottomr xswr.release vss vss
++ inr xswr.gate bottomr bodyr  inr sample bottomr vss
++ xswr.gate xswr.ctrl xswr.boost xswr.boost  xswr.gate xswr.ctrl bottomr bottomr
++ xswr.ctrl xswr.gate bottomr bottomr  xswr.ctrl xswr.gate xswr.boost xswr.boost
++ xswr.ctrl vdd xswr.ctrl_stack bottomr  xswr.ctrl_stack sample bottomr bottomr
++ xswr.gate vdd xswr.gate_stack bottomr  xswr.gate_stack xswr.release bottomr bottomr
 + xsws.sample_b sample vss vss  xsws.sample_b sample vdd vdd
 + xsws.release sample vss vss  xsws.release sample vdd vdd
-+ tops xsws.gate ins xsws.body  xsws.body xsws.gate ins xsws.body  xsws.body xsws.release xsws.bottom xsws.bottom
-+ xsws.boost xsws.gate vrefc xsws.boost  xsws.bottom xsws.release vss vss
-+ ins xsws.gate xsws.bottom xsws.body  ins sample xsws.bottom vss
-+ xsws.gate xsws.ctrl xsws.boost xsws.boost  xsws.gate xsws.ctrl xsws.bottom xsws.bottom
-+ xsws.ctrl xsws.gate xsws.bottom xsws.bottom  xsws.ctrl xsws.gate xsws.boost xsws.boost
-+ xsws.ctrl vdd xsws.ctrl_stack xsws.bottom  xsws.ctrl_stack sample xsws.bottom xsws.bottom
++ tops xsws.gate ins bodys  bodys xsws.gate ins bodys  bodys xsws.release bottoms bottoms
++ xsws.boost xsws.gate vrefc xsws.boost  bottoms xsws.release vss vss
++ ins xsws.gate bottoms bodys  ins sample bottoms vss
++ xsws.gate xsws.ctrl xsws.boost xsws.boost  xsws.gate xsws.ctrl bottoms bottoms
++ xsws.ctrl xsws.gate bottoms bottoms  xsws.ctrl xsws.gate xsws.boost xsws.boost
++ xsws.ctrl vdd xsws.ctrl_stack bottoms  xsws.ctrl_stack sample bottoms bottoms
++ xsws.gate vdd xsws.gate_stack bottoms  xsws.gate_stack xsws.release bottoms bottoms
 + xrstn.sample_b sample vss vss  xrstn.sample_b sample vdd vdd
 + xln sample xrstn.stack vss  xrstn.stack sample vrefc vss  xln xrstn.sample_b vrefc vdd
 + xrstp.sample_b sample vss vss  xrstp.sample_b sample vdd vdd
@@ -185,7 +228,7 @@ end
 
 * FIGURES
 * A measurement that failed leaves -1000 or a NaN behind, so the deck stops instead.
-if (vecmin(ron) > -100) & (vecmin(boost) > -100) & (vecmin(droop) > -100) & (vecmin(xlerr) > -100) & (vterm > 0) & (ron_min > 0) & (vecmin(pedestal) > -100) & (vecmin(dip) > -100) & (vecmin(charge) > -100)
+if (vecmin(ron) > -100) & (vecmin(boost) > -100) & (vecmin(droop) > -100) & (vecmin(xlerr) > -100) & (vterm > 0) & (ron_min > 0) & (vecmin(pedestal) > -100) & (vecmin(dip) > -100) & (vecmin(charge) > -100) & (wake_gate > -100) & (wake_in > -1000)
   echo "ron_max_ohm = $&ron_max"
   echo "ron_min_ohm = $&ron_min"
   echo "ron_flatness_pct = $&flatness"
@@ -199,6 +242,8 @@ if (vecmin(ron) > -100) & (vecmin(boost) > -100) & (vecmin(droop) > -100) & (vec
   echo "pedestal_diff_mv = $&pedestal_diff"
   echo "in_dip_mv = $&dip_max"
   echo "hold_charge_fc = $&charge_max"
+  echo "wake_gate_mv = $&wake_gate"
+  echo "wake_in_ua = $&wake_in"
 else
   echo "bootstrap bench: a figure could not be measured"
   quit 1

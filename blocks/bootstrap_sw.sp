@@ -1,6 +1,8 @@
-.subckt bootstrap_sw VDD VREF VSS SAMPLE IN TOP CROSS
+.subckt bootstrap_sw VDD VREF VSS SAMPLE IN TOP CROSS BODY BOTTOM
 * CROSS is the other side's TOP. The boost capacitor charges from VREF, so the boost
 * voltage and the stress on every device stay the same over the supply range.
+* BODY and BOTTOM are the two isolated p-wells. They are ports only so that the level
+* above can carry the well junctions, which the layout extraction does not give.
 
 * SAMPLE_B
 XINVN sample_b SAMPLE VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; drives only the 46 fF kick capacitor, for a fast kick edge
@@ -54,6 +56,15 @@ XTOINSTART IN SAMPLE bottom VSS sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.27p ad=0.2
 XGATEUP gate ctrl boost boost sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; brings the gate up to the boost node within 1 ns at slow_cold, small to keep CTRL light
 XGATEOFF gate ctrl bottom bottom sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u  ; takes the gate from IN + Vb to IN in 0.1 ns at fast_hot, 0.25 ns at slow_cold
 
+* GATE HOLD-DOWN
+* The CTRL latch alone has a second steady state with the gate up. When VREF comes up
+* after VDD with SAMPLE low, the gate (lighter than CTRL) rose first at fast_hot and the
+* latch kept the switch on. This pair ties the gate to the bottom plate whenever RELEASE
+* is high, so gate-down is the only state with SAMPLE low. It is cascoded like the CTRL
+* pair, because the gate is boosted above VDD while sampling.
+XGATECAS gate VDD gate_stack bottom sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; cascode, keeps the RELEASE-driven device below 1.5 V while the gate is boosted
+XGATEDN gate_stack release bottom bottom sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; holds the gate within a few mV of the bottom plate against the wake kick
+
 * CTRL LATCH
 * SAMPLE_B rising kicks CTRL up through XKICK by about 0.75 VDD at hold entry. Nothing
 * ground-referenced can move CTRL there once IN is near VDD, so the kick is what turns
@@ -72,8 +83,4 @@ XKICK ctrl sample_b cap_cmim w=5.5u l=5.5u  ; about 46 fF, three times the CTRL 
 * from it to the other side's TOP adds the other side's input, and the sum of the two
 * inputs is the fixed common mode. MIM bottom plate on the driven node.
 XCROSS CROSS bottom cap_cmim w=1.6u l=1.6u  ; 3.8 fF, brings the pedestal difference under 0.12 mV at tt, slow_cold and fast_hot
-
-* ISOLATED WELLS
-XWELLMAIN body VDD cparasitic c=12f  ; p-well to n-isolation junction, estimate for about 60 um^2
-XWELLBOTTOM bottom VDD cparasitic c=3f  ; p-well of the devices sourced at the bottom plate, estimate
 .ends bootstrap_sw

@@ -1,6 +1,12 @@
 .subckt pitsa_side VDD VREF VSS HOLD SAMPLE IN TOP TOPX XL B9 B8 B7 B6 B5 B4 B3 B2 B1 B0
 * TOPX is the other side's TOP, for the cross capacitor of the switch
-XSW VDD VREF VSS SAMPLE IN TOP TOPX bootstrap_sw
+XSW VDD VREF VSS SAMPLE IN TOP TOPX body bottom bootstrap_sw
+
+* SWITCH WELLS
+* The extraction of a drawn switch does not give the junctions of its isolated p-wells
+* to their n-isolation at VDD, so their estimates stay here.
+XWELLBODY body VDD cparasitic c=12f  ; main switch well, about 60 um^2
+XWELLBOTTOM bottom VDD cparasitic c=3f  ; well of the devices sourced at the bottom plate
 XRST VDD VSS HOLD SAMPLE XL xl_reset
 XDAC TOP XL B9 B8 B7 B6 B5 B4 B3 B2 B1 B0 VSS cdac_half
 
