@@ -30,11 +30,31 @@ set_timing_derate -late 1.05
 set sta_recovery_removal_checks_enabled 1
 set sta_gated_clock_checks_enabled 1
 
+puts "timer check_setup begin"
 check_setup -verbose
+puts "timer check_setup end"
 report_checks -path_delay max -group_path_count 5 -fields {slew cap} -digits 3
 report_checks -path_delay min -group_path_count 5 -fields {slew cap} -digits 3
 puts "timer setup_slack_ns [worst_slack -max]"
 puts "timer hold_slack_ns [worst_slack -min]"
+
+# CLOCK GATES
+# The enable of each kit clock-gate cell is timed by its Liberty setup and hold
+# checks against CLK. A gate whose enable has no timed path is reported by name.
+set gates [get_cells -hierarchical -filter "ref_name == sg13g2_lgcp_1"]
+puts "timer clock_gate_cells [llength $gates]"
+foreach gate $gates {
+    set enable [get_pins -of_objects $gate -filter "name == GATE"]
+    report_checks -to $enable -path_delay min_max -digits 3
+    foreach {delay key} {max gating_setup_slack_ns min gating_hold_slack_ns} {
+        set ends [find_timing_paths -to $enable -path_delay $delay]
+        if {[llength $ends] == 0} {
+            puts "timer gating_untimed [get_full_name $enable]"
+        } else {
+            puts "timer $key [get_property [lindex $ends 0] slack]"
+        }
+    }
+}
 puts "timer done"
 TCL
 

@@ -5,9 +5,10 @@ import numpy as np
 
 from . import decks
 from .array import BITS, Side, differential_weights, lumped
+from .charge import ChargeError, read_charge
 from .decks import carry_code
 from .files import FileFormatError, read_values, write_csv
-from .linearity import LinearityError, SAMPLING_GAIN, dac_levels, linearity, max_dnl_many
+from .linearity import LinearityError, SAMPLING_GAIN, dac_levels, input_inl, linearity, max_dnl_many
 from .mismatch import ARRAYS, NetlistError, check_array, mismatch_weights, read_devices
 from .noise import ktc_uvrms, sndr_db
 
@@ -17,6 +18,8 @@ SETTLE_LIMIT_LSB = 0.01  # TOP move over the last 5 ns before a read, per side
 GENERATOR = "python3 -m model"
 
 PRINTED_BITS = (9, 8, 5, 4, 0)
+EIGHT_INPUTS = (-0.85, -0.607143, -0.364286, -0.121429, 0.121429, 0.364286, 0.607143, 0.85)  # as adc_dc
+PRINTED_DIFFERENCES = {"low": -0.8, "high": 0.8}  # V, TOP_P - TOP_N
 
 
 class BenchError(Exception):
@@ -149,7 +152,7 @@ def run(settings):
             raise BenchError(f"{path} is missing")
 
     decks.write_spiceinit(folder, pdk_root)
-    for stale in (decks.CAPACITANCE_FILE, decks.STEPS_FILE):
+    for stale in (decks.CAPACITANCE_FILE, decks.CHARGE_FILE, decks.STEPS_FILE):
         if os.path.exists(os.path.join(folder, stale)):
             os.remove(os.path.join(folder, stale))
 
@@ -158,10 +161,15 @@ def run(settings):
     sides, bare, values = read_sides(os.path.join(folder, decks.CAPACITANCE_FILE), sizes)
     unit_size = max(sizes, key=lambda size: sum(device.size == size for device in devices))
     lumped_p = lumped(sides["p"], bare[unit_size])
+    held = read_charge(os.path.join(folder, decks.CHARGE_FILE), decks.sweep_differences(),
+                       (sides["p"], sides["n"]))
 
     # MODEL LINEARITY
+    # The held TOP charge bends the transfer. The linear form is kept beside it.
     model_weights = differential_weights(sides["p"], sides["n"])
-    model = linearity(model_weights, vref)
+    model = linearity(model_weights, vref, held)
+    model_linear = linearity(model_weights, vref)
+    eight_inl = input_inl(model.transitions, EIGHT_INPUTS)
 
     # TRANSIENT
     inputs = carry_inputs(model_weights, vref)
@@ -170,17 +178,17 @@ def run(settings):
     (measured_p, measured_n), settle, drift = transient_weights(
         os.path.join(folder, decks.STEPS_FILE), vref * model.lsb / 2)
     measured_weights = measured_p + measured_n
-    measured = linearity(measured_weights, vref)
+    measured = linearity(measured_weights, vref, held)
 
     # MISMATCH
     device_capacitance = {size: bare[size] for size in sizes}
     draws = mismatch_weights(sides["p"], sides["n"], devices, device_capacitance)
-    worst_dnl = max_dnl_many(draws, vref)
+    worst_dnl = max_dnl_many(draws, vref, held)
 
     # NOISE
     ktc = ktc_uvrms(sides["p"].sampled_capacitance(), sides["n"].sampled_capacitance(), temperature)
     comparator = values["noise_out_uv"] / values["preamp_gain"]
-    sndr = sndr_db(model_weights, model.lsb, ktc * 1e-6, comparator * 1e-6, vref)
+    sndr = sndr_db(model_weights, model.lsb, ktc * 1e-6, comparator * 1e-6, vref, held=held)
 
     # FIGURES
     figures = {
@@ -194,6 +202,10 @@ def run(settings):
         "sndr_db": sndr,
         "gain_error_pct": model.gain_error_pct,
         "offset_lsb": model.offset_lsb,
+        "inl_inputs_max_lsb": float(np.max(np.abs(eight_inl))),
+        "inl_max_linear_lsb": model_linear.inl_max,
+        "gain_error_linear_pct": model_linear.gain_error_pct,
+        "c_held_balance_ff": held.balance(),
         "msb_half_step_lsb": float(np.max(np.abs(model.msb_half_steps()))),
         "cdac_ff": lumped_p.c_dac,
         "cpm_ff": lumped_p.c_pm,
@@ -208,6 +220,11 @@ def run(settings):
         "settle_residual_lsb": settle,
         "leakage_drift_lsb": drift,
     }
+    for index, value in enumerate(eight_inl):
+        figures[f"inl_{index}_lsb"] = float(value)
+    density = held.density()
+    for name, difference in PRINTED_DIFFERENCES.items():
+        figures[f"c_held_{name}_ff"] = float(np.interp(difference, held.differences, density))
     for bit in PRINTED_BITS:
         position = BITS.index(bit)
         figures[f"c_top_b{bit}_ff"] = sides["p"].c_top[bit]
@@ -244,7 +261,7 @@ def main():
     try:
         figures = run(environment())
     except (BenchError, decks.SimulationError, FileFormatError, NetlistError, LinearityError,
-            OSError) as error:
+            ChargeError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():

@@ -12,6 +12,7 @@ KIT_SPICEINIT = "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
 VCM = 0.6
 AC_FREQUENCY = 1e6
 CAPACITANCE_FILE = "capacitance.txt"
+CHARGE_FILE = "charge.txt"
 STEPS_FILE = "steps.txt"
 
 # Carry transient, one sample and hold for each bit (seconds)
@@ -25,6 +26,10 @@ LATE_READ = 1e-9
 SAMPLING_CODE = 0b1000000000  # DACP
 
 SIDES = ("p", "n")
+
+# TOP_P - TOP_N of the held-charge sweep about VCM, past the ends of the input range
+SWEEP_POINTS = 41
+SWEEP_SPAN = 1.0
 
 
 class SimulationError(Exception):
@@ -148,6 +153,11 @@ def switch_nodesets(prefixes):
     return "\n".join(lines)
 
 
+def sweep_differences():
+    step = 2 * SWEEP_SPAN / (SWEEP_POINTS - 1)
+    return [round(-SWEEP_SPAN + index * step, 6) for index in range(SWEEP_POINTS)]
+
+
 def level(state):
     return "{vref}" if state else "0"
 
@@ -231,6 +241,20 @@ def ac_deck(paths, device_sizes):
     control += drive(["vxlp"], ["vxln"], [
         ("c_xx_p", "-i(vxlp)"), ("c_xt_p", "i(vtopp)"),
         ("c_xx_n", "i(vxln)"), ("c_xt_n", "-i(vtopn)")])
+
+    # The held TOP charge is not linear in the TOP difference, mostly through the
+    # preamp's input pair. Both TOPs step apart about VCM, and the antiphase drive at
+    # each point gives the capacitance of everything on each TOP there.
+    control.append("* HELD CHARGE")
+    control += ["alter @vtopp[acmag] = 1", "alter @vtopn[acmag] = 1", "alter @vtopn[acphase] = 180"]
+    for index, difference in enumerate(sweep_differences()):
+        control.append(f"alter vtopp dc = {VCM + difference / 2:.6g}")
+        control.append(f"alter vtopn dc = {VCM - difference / 2:.6g}")
+        control.append(f"ac lin 1 {AC_FREQUENCY:g} {AC_FREQUENCY:g}")
+        for side, expression in (("p", "-i(vtopp)"), ("n", "i(vtopn)")):
+            control.append(f"let c_sweep_{side}_{index} = 1e15*imag({expression})/omega")
+            control.append(f"print c_sweep_{side}_{index} >> {CHARGE_FILE}")
+    control.append("")
 
     control.append("quit 0")
 

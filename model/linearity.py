@@ -133,24 +133,49 @@ def endpoint_linearity(edges, vref=1.0):
     return Linearity(edges, dnl, inl, lsb, offset, gain_error)
 
 
-def linearity(weights, vref=1.0):
+def linearity(weights, vref=1.0, held=None):
     """Transitions, DNL and INL of one converter, referred to the pins.
 
     The model assumes a sampling gain of one (SAMPLING_GAIN): TOP holds the input
     exactly at hold entry, and the pedestal is common to both sides, so the top-plate
-    levels are also the inputs at the pins. DNL and INL are taken against the endpoint
-    line through T(1) and T(1023). Offset and gain error come from the same line, as in
-    the eight-input converter bench: the offset is the line's code at 0 V less 511.5,
-    and the gain error its slope against 1024 codes over 2 VREF.
+    levels are also the inputs at the pins. With held given (a HeldCharge), each level
+    is turned into the input whose held charge reaches it. DNL and INL are taken against
+    the endpoint line through T(1) and T(1023). Offset and gain error come from the same
+    line, as in the eight-input converter bench: the offset is the line's code at 0 V
+    less 511.5, and the gain error its slope against 1024 codes over 2 VREF.
     """
-    return endpoint_linearity(transitions(weights, vref) / SAMPLING_GAIN, vref)
+    edges = transitions(weights, vref)
+    if held is not None:
+        edges = held.inputs(edges)
+    return endpoint_linearity(edges / SAMPLING_GAIN, vref)
 
 
-def max_dnl_many(weights, vref=1.0):
+def max_dnl_many(weights, vref=1.0, held=None):
     """Max |DNL| of many converters at once, weights of shape (count, 10)."""
     edges = transitions(weights, vref)
+    if held is not None:
+        edges = held.inputs(edges)
     span = edges[:, -1] - edges[:, 0]
     if np.any(span <= 0):
         raise LinearityError("a converter does not rise from code 1 to code 1023")
     lsb = span / (CODES - 2)
     return np.max(np.abs(np.diff(edges, axis=1) / lsb[:, None] - 1), axis=1)
+
+
+def input_positions(edges, inputs):
+    """Position of each input in codes, transition c at c, by linear interpolation."""
+    edges = np.asarray(edges, dtype=float)
+    inputs = np.asarray(inputs, dtype=float)
+    if np.any(np.diff(edges) < 0):
+        raise LinearityError("the transitions do not rise")
+    if np.any(inputs < edges[0]) or np.any(inputs > edges[-1]):
+        raise LinearityError("an input lies outside codes 1 to 1023")
+    return np.interp(inputs, edges, np.arange(1, CODES))
+
+
+def input_inl(edges, inputs):
+    """INL of each input's position against the line through the first and the last."""
+    inputs = np.asarray(inputs, dtype=float)
+    places = input_positions(edges, inputs)
+    slope = (places[-1] - places[0]) / (inputs[-1] - inputs[0])
+    return places - (places[0] + slope * (inputs - inputs[0]))

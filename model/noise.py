@@ -16,10 +16,11 @@ def ktc_uvrms(c_tt_p_ff, c_tt_n_ff, temperature_c):
     return 1e6 * np.sqrt(variance)
 
 
-def sndr_db(weights, lsb, ktc_v, comparator_v, vref=1.0, seed=SEED):
+def sndr_db(weights, lsb, ktc_v, comparator_v, vref=1.0, seed=SEED, held=None):
     """SNDR of a coherent sine just below Nyquist through the model converter.
 
-    The weights carry the systematic DAC errors. Each sample takes its own kT/C draw and
+    The weights carry the systematic DAC errors, and held, if given, the held TOP
+    charge that bends the transfer. Each sample takes its own kT/C draw and
     each of its ten decisions its own comparator noise draw. The amplitude is LEVEL_DBFS
     of 512 endpoint LSB.
     """
@@ -29,6 +30,8 @@ def sndr_db(weights, lsb, ktc_v, comparator_v, vref=1.0, seed=SEED):
     index = np.arange(SAMPLES)
     inputs = amplitude * np.sin(2 * np.pi * CYCLES * index / SAMPLES + phase)
     inputs = inputs + ktc_v * generator.standard_normal(SAMPLES)
+    if held is not None:
+        inputs = held.levels(inputs)
     decisions = comparator_v * generator.standard_normal((SAMPLES, 10))
     codes = convert(inputs, weights, vref, noise=decisions)
 

@@ -24,7 +24,6 @@ module sar_ctrl (
     logic       running;
     logic [9:0] result;
     logic       gate_enable;
-    logic       gate_latched;
 
     // CYCLE COUNTER
     // Two clocks after reset only arm the controller, so the boost capacitor
@@ -86,17 +85,20 @@ module sar_ctrl (
     assign dacn = ~dacp;
 
     // LATCH CLOCK GATE
-    // Enabled in the low phase of cycles 1 to 10, so CMP_CLK pulses in cycles 2 to 11
+    // Enabled in the low phase of cycles 1 to 10, so CMP_CLK pulses in cycles 2 to 11.
+    // The kit's clock-gate cell is instantiated by name, so that its Liberty setup and
+    // hold checks time the enable against CLK in the flow.
     assign gate_enable = running && cycle >= 4'd1 && cycle <= 4'd10;
 
-    always_latch begin
-        if (!clk)
-            gate_latched = gate_enable;
-    end
-
-    assign cmp_clk = clk && gate_latched;
+    sg13g2_lgcp_1 u_cmp_clk_gate (
+        .CLK  (clk),
+        .GATE (gate_enable),
+        .GCLK (cmp_clk)
+    );
 
     // PREAMP ENABLE
+    // Low in reset, high from the third rising edge after reset is released (the edge
+    // that starts the first cycle 0), two clocks before the first comparison.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n)
             cmp_en <= 1'b0;

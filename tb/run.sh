@@ -4,7 +4,7 @@ set -euo pipefail
 out=${SIGNOFF_DIR:-build/logic}
 mkdir -p "$out"
 
-rtl=rtl/sar_ctrl.sv
+rtl="rtl/sar_ctrl.sv rtl/sg13g2_lgcp_1.sv"
 model=tb/sar_adc_model.sv
 
 for tool in iverilog vvp; do
@@ -21,7 +21,7 @@ run_bench() {
     local top=$1 figure=$2
     local log="$out/$top.log"
 
-    if ! iverilog -g2012 -Wall -o "$out/$top.vvp" -s "$top" "$rtl" "$model" "tb/$top.sv"; then
+    if ! iverilog -g2012 -Wall -o "$out/$top.vvp" -s "$top" $rtl "$model" "tb/$top.sv"; then
         echo "tb/run.sh: $top does not compile" >&2
         exit 1
     fi

@@ -113,6 +113,12 @@ module sar_ctrl_tb;
         check_known();
 
         rises_since_release++;
+
+        // The preamp enable rises on the third rising edge after reset is released and
+        // stays high, so it is seen high before the fourth and every later edge.
+        if (cmp_en !== (rises_since_release >= 4))
+            fail($sformatf("CMP_EN %b before rising edge %0d after reset", cmp_en, rises_since_release));
+
         if (start !== 1'b1)
             start_dropped = 1'b1;
 

@@ -109,11 +109,95 @@ class CodesFile(unittest.TestCase):
                 text = source.read()
             with open(os.path.join(folder, "codes.txt"), "w") as handle:
                 handle.write(text)
+            codes = [int(line.split()[1]) for line in text.splitlines() if line.strip()]
+            with open(os.path.join(folder, "residues.txt"), "w") as handle:
+                handle.write(residue_lines([code + 0.5 for code in codes]))
             environment = dict(os.environ, SIGNOFF_DIR=folder)
             result = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "endpoint.py")],
                                     env=environment, capture_output=True, text=True)
         self.assertEqual(result.returncode, 0)
         self.assertRegex(result.stdout, r"max_error_lsb = 0\.000\d\n")
+        self.assertRegex(result.stdout, r"position_7 = 967\.5000\n")
+        self.assertRegex(result.stdout, r"inl_inputs_max_lsb = 0\.0\d*\n")
+
+    def test_script_without_residues_prints_no_figure(self):
+        with tempfile.TemporaryDirectory() as folder:
+            with open(os.path.join(CASES, "codes_ideal.txt")) as source, \
+                    open(os.path.join(folder, "codes.txt"), "w") as handle:
+                handle.write(source.read())
+            environment = dict(os.environ, SIGNOFF_DIR=folder)
+            result = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "endpoint.py")],
+                                    env=environment, capture_output=True, text=True)
+        self.assertNotEqual(result.returncode, 0)
+        self.assertNotIn("=", result.stdout)
+
+
+def residue_lines(places, step=1.9e-3):
+    """residues.txt of an ideal converter: ten residues a conversion, the last two exact."""
+    lines = ["rise residue_v"]
+    rise = 1
+    for place in places:
+        code = int(place // 1)
+        levels = [512.0] * 8 + [(code | 1) - ((2 if code & 2 else 0) - 1), code | 1]
+        for level in levels:
+            lines.append(f"{rise} {step * (place - level):.9g}")
+            rise += 1
+    return "\n".join(lines) + "\n"
+
+
+class PrecisePositions(unittest.TestCase):
+
+    PLACES = [57.3, 186.9, 317.5, 446.05, 577.75, 706.2, 836.6, 966.4]
+
+    def write(self, text):
+        handle = tempfile.NamedTemporaryFile("w", suffix=".txt", delete=False)
+        handle.write(text)
+        handle.close()
+        self.addCleanup(os.unlink, handle.name)
+        return handle.name
+
+    def points(self):
+        return points_from([int(place // 1) for place in self.PLACES])
+
+    def test_positions_recovered_for_both_last_bits(self):
+        residues = endpoint.read_residues(self.write(residue_lines(self.PLACES)))
+        places = endpoint.positions(self.points(), residues)
+        for found, expected in zip(places, self.PLACES):
+            self.assertAlmostEqual(found, expected, places=6)
+
+    def test_step_size_cancels(self):
+        for step in (1.0e-3, 2.0e-3):
+            residues = endpoint.read_residues(self.write(residue_lines(self.PLACES, step)))
+            self.assertAlmostEqual(endpoint.positions(self.points(), residues)[3], 446.05, places=6)
+
+    def test_reversed_residues_fail(self):
+        residues = [-value for value in endpoint.read_residues(self.write(residue_lines(self.PLACES)))]
+        with self.assertRaises(endpoint.CodesError):
+            endpoint.positions(self.points(), residues)
+
+    def test_truncated_and_garbled_residues_fail(self):
+        text = residue_lines(self.PLACES)
+        with self.assertRaises(endpoint.CodesError):
+            endpoint.read_residues(self.write(text[:len(text) // 2]))
+        with self.assertRaises(endpoint.CodesError):
+            endpoint.read_residues(self.write(text.replace("\n41 ", "\n41 x")))
+        with self.assertRaises(endpoint.CodesError):
+            endpoint.read_residues(self.write(text.replace("rise residue_v", "")))
+
+    def test_straight_positions_have_no_inl(self):
+        places = [57.25 + 129.9 * k for k in range(8)]
+        inl = endpoint.position_inl(self.points(), places)
+        self.assertLess(max(abs(value) for value in inl), 1e-9)
+
+    def test_bow_is_taken_from_the_endpoint_line_in_both_places(self):
+        line = [57.25 + 129.9 * k for k in range(8)]
+        for index, bow in ((2, 0.3), (5, -0.3)):
+            places = list(line)
+            places[index] += bow
+            inl = endpoint.position_inl(self.points(), places)
+            worst = max(range(8), key=lambda k: abs(inl[k]))
+            self.assertEqual(worst, index)
+            self.assertAlmostEqual(inl[index], bow, places=9)
 
 
 if __name__ == "__main__":
