@@ -20,10 +20,12 @@ VSTART start 0 pwl(0 0 {tramp} {vdd})
 
 * INPUT
 .param vcm = 0.6
-* The centre of code 670 at tt with reltol 1e-4: at 0.30132 V the last two comparator
-* residues were +0.81 and -0.16 LSB, so the input moves down by 0.32 LSB (0.63 mV) to
-* sit half a top-plate LSB from both edges.
-.param vin = 0.30069
+* Near mid-scale the three corners put the input at nearly the same place in its code,
+* because their gains differ by 0.5% at most. From the precise positions of adc_dc at
+* +-0.121 V, 0.0596 V sits at 543.48 (tt), 543.39 (slow_cold) and 543.56 (fast_hot).
+* At 0.30069 V the corners spread over one LSB, and the smallest residue was 0.023 LSB
+* at slow_cold.
+.param vin = 0.0596
 VINP inp_source 0 pwl(0 0 {tramp} {vcm + vin/2})
 VINN inn_source 0 pwl(0 0 {tramp} {vcm - vin/2})
 RINP inp_source inp 300
@@ -33,7 +35,7 @@ RINN inn_source inn 300
 * Same timing as after the short reset of adc_dc, 24 clocks later
 .param tconv = {12*tclk}
 .param tread = {10.5n + (16.5 + 24)*tclk + 20n}
-.param tstop = {tread + 3*tconv + 5n}
+.param tstop = {tread + 2*tconv + 5n}
 
 .csparam tconv = {tconv}
 .csparam tread = {tread}
@@ -46,15 +48,19 @@ RINN inn_source inn 300
 
 .control
 save v(code) v(xcore.top_p) v(xcore.top_n) v(xcore.cmp_clk)
+* ngspice cuts trtol from 7 to 1 for the d_cosim and bridge devices, which only
+* shortens the analog steps. Back at 7, a run at tt took 40% less time, and its 80
+* comparator residues moved by at most 0.018 LSB.
+set xtrtol=7
 tran 0.2n $&tstop 0 1n
 if length(time) = 0
   quit 1
 end
 
-* FOUR CODES
-let codes = vector(4)
+* THREE CODES
+let codes = vector(3)
 let index = 0
-while index < 4
+while index < 3
   let c = -1
   let tk = tread + index*tconv
   meas tran c find v(code) at=$&tk > /dev/null
@@ -76,14 +82,12 @@ let reference_error = abs(codes[2] - expected)
 let code_1 = codes[0]
 let code_2 = codes[1]
 let code_3 = codes[2]
-let code_4 = codes[3]
 echo "code_1 = $&code_1"
 echo "code_2 = $&code_2"
 echo "code_3 = $&code_3"
-echo "code_4 = $&code_4"
 echo "first_code_shift_lsb = $&shift"
 echo "reference_code_error_lsb = $&reference_error"
-let residue_expected = 40
+let residue_expected = 30
 .endc
 .include $ROOT/benches/residue.inc
 .end

@@ -104,6 +104,10 @@ RINN inn_source inn 300
 
 .control
 save v(code) v(vdd) v(xcore.top_p) v(xcore.top_n) v(xcore.cmp_clk)
+* ngspice cuts trtol from 7 to 1 for the d_cosim and bridge devices, which only
+* shortens the analog steps. Back at 7, a run at tt took 40% less time, and its 80
+* comparator residues moved by at most 0.018 LSB.
+set xtrtol=7
 tran 0.2n $&tstop 0 1n
 if length(time) = 0
   quit 1

@@ -28,8 +28,7 @@ XBODYOFF body release bottom bottom sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad
 * BOOST CAPACITOR
 * The MIM bottom plate goes on the bottom node, which IN or VSS drives. Its substrate
 * parasitic would otherwise share charge with the gate and cut the boost.
-XCB boost bottom cap_cmim w=16u l=16u  ; about 385 fF, large against the gate-side load so the gate reaches about 90% of VREF above IN
-XCBSUB bottom VSS cparasitic c=4f  ; bottom plate (Metal5) to substrate, estimate
+XCB boost bottom cap_cmim w=16u l=16u  ; about 385 fF, large against the gate-side load, so the drawn switch lifts the gate 0.81 to 0.89 V above IN
 * At hold entry the gate dumps its charge onto the bottom node, which floats with the boost
 * node until XBOTTOM turns on. On its parasitics alone it rose 0.38 V above IN at ss,
 * 1.32 V and -20 C, and put 1.48 V on XTOINSTART.
@@ -74,7 +73,7 @@ XCTRLHOLD ctrl gate bottom bottom sg13_lv_nmos w=0.3u l=2u ng=1 as=0.1p ad=0.1p 
 XCTRLUP ctrl gate boost boost sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; holds CTRL at the boost node through the hold and drags it down with that node
 XCTRLCAS ctrl VDD ctrl_stack bottom sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; cascode, keeps the SAMPLE-driven device below 1.5 V when CTRL is boosted
 XCTRLDN ctrl_stack SAMPLE bottom bottom sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; the pair overrides XCTRLUP when sampling starts
-XKICK ctrl sample_b cap_cmim w=5.5u l=5.5u  ; about 46 fF, three times the CTRL load
+XKICK ctrl sample_b cap_cmim w=5.5u l=5.5u  ; about 46 fF, near three times the CTRL load, an estimated 16 fF with its 9 fF of drawn wiring
 
 * CROSS CAPACITOR
 * Once the gate is off, the gate falls from IN to VSS and couples about 4 fF x IN into

@@ -3,10 +3,13 @@
 XSW VDD VREF VSS SAMPLE IN TOP TOPX body bottom bootstrap_sw
 
 * SWITCH WELLS
-* The extraction of a drawn switch does not give the junctions of its isolated p-wells
-* to their n-isolation at VDD, so their estimates stay here.
-XWELLBODY body VDD cparasitic c=12f  ; main switch well, about 60 um^2
-XWELLBOTTOM bottom VDD cparasitic c=3f  ; well of the devices sourced at the bottom plate
+* The extraction of the drawn switch does not give the junctions of its isolated p-wells
+* to their n-isolation at VDD, so their capacitance stays here. The values are the kit's
+* isolbox device at 0.6 V and tt, for the box sizes that layout/bootstrap_sw.py draws.
+* The isolbox device itself stopped the operating point of the switch bench at tt.
+XWELLBODY body VDD cparasitic c=34f  ; main switch well, 33 um^2 inside a 6.52 x 9.64 um box
+XWELLBOTTOM bottom VDD cparasitic c=56f  ; well of the devices sourced at the bottom plate, 57 um^2, 6.52 x 15.04 um
+
 XRST VDD VSS HOLD SAMPLE XL xl_reset
 XDAC TOP XL B9 B8 B7 B6 B5 B4 B3 B2 B1 B0 VSS cdac_half
 
