@@ -211,8 +211,9 @@ crossings``, ``doc/crossings.md``).
        crossings (cpm_ratio 0.63 and 2.0).
      - Minor
      - Transient benches enter the hold through a real SAMPLE edge. ``cdac_ac``
-       sets the hold state by node sets. Before the first sample after power-up
-       the state is not defined; the first conversion starts with a sample.
+       sets the hold state by node sets. Since the gate hold-down of R13, gate
+       down is the only state with SAMPLE low, and the node sets are only a
+       start.
      - Own row ``cpm_ratio_supply_ends``; ``adc_powerup`` (row ``startup``).
    * - H3
      - The preamp gain left 4 to 5 at the supply ends of the corners (3.94 at
@@ -291,6 +292,96 @@ slips in a scratch copy of the controller.
      - The logic bench passes a controller that raises CMP_EN on the first clock
        after reset instead of the third.
      - Minor
-     - None. Only the preamp's start-up before the first comparison needs CMP_EN,
-       and an earlier enable costs power only. No row holds its timing.
-     - Not covered; kept here as a known miss of the logic bench.
+     - CMP_EN's timing is the controller's contract: low in reset, high from the
+       third rising edge after reset is released, which starts the first cycle 0,
+       and high until the next reset. The bench checks it before every rising edge.
+     - ``logic`` (row ``logic_bench``). A scratch copy raising it on the first edge
+       gave 10 failures, and one raising it two clocks late gave 15.
+
+Review of the finished specification
+------------------------------------
+
+A reading of the netlists, the flow's timing and the waveforms of ``bootstrap``,
+``adc_dc`` and ``adc_power`` at tt, slow_cold and fast_hot found R13 to R15. D1 to
+D4 were met while drawing the switch, the preamp and the latch and resimulating the
+converter from their extraction.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - R13
+     - The switch woke with its gate boosted while SAMPLE was low: VDD up, the
+       switch nodes at 0 V and VREF stepping up (a standby with the reference off).
+       At fast_hot the gate ended 0.64 V above the bottom node and the switch drew
+       129 uA from IN, because the CTRL latch has a second steady state with the
+       gate up.
+     - Serious
+     - A cascoded pull-down from the gate to the bottom node, gated by RELEASE
+       (XGATECAS, XGATEDN), so gate down is the only state with SAMPLE low.
+     - Wake case in ``bootstrap`` (own row ``wake_gate``, at most 100 mV, both
+       supply ends of every corner). The gate stays within 1 uV of the bottom
+       node on the drawn switch. ``device_voltage`` and the pedestal rows hold.
+   * - R14
+     - The RTL's latch and AND gate on CMP_CLK became a generic latch and and2
+       whose enable no timing check reached. Only clock skew kept a runt pulse off
+       CMP_CLK as SAMPLE falls.
+     - Serious
+     - CMP_CLK is gated by the kit's clock-gate cell ``sg13g2_lgcp_1``,
+       instantiated by name, with a behavioural model for Icarus and d_cosim. Its
+       Liberty setup and hold checks time the enable.
+     - ``flow`` (own rows ``clock_gate_cells``, ``gating_slack_slow``,
+       ``gating_slack_fast``, and ``unconstrained_endpoints``, which fails on any
+       unconstrained endpoint but the cmp_clk port). The planted fault
+       ``generic_clock_gate`` brings the RTL latch back and fails
+       ``clock_gate_cells``.
+   * - R15
+     - The model held the top-plate parasitic linear, so its INL (0.05 LSB) missed
+       a bow of 0.2 to 0.3 LSB that the transistor converter shows at the eight
+       inputs. The preamp's input charge falls away from balance.
+     - Minor
+     - The model sweeps TOP_P - TOP_N from -1 to +1 V on the loaded array, takes
+       the capacitance of everything on each TOP at each point, and solves the held
+       charge with it, so its gain error and INL come from the large-signal curve.
+       ``adc_dc`` places each input within its code from its last two residues.
+     - Own row ``eight_input_inl`` (``adc_dc``, at most 0.5 LSB, every corner).
+       The model prints its INL at the same eight inputs, and the datasheet sets
+       the two side by side.
+   * - D1
+     - The start-up input sat 0.023 LSB from a code edge at slow_cold, because
+       the three corners' gains spread its position over one LSB at 0.30 V.
+     - Minor
+     - The start-up input is 0.0596 V, where the corners' gains move it by 0.1 LSB
+       at most.
+     - ``adc_powerup`` prints ``residue_min_lsb`` at every corner.
+   * - D2
+     - The switch's p-well junctions were estimated at 12 fF and 3 fF. The drawn
+       wells are 33 and 57 um^2, 34 and 56 fF by the kit's isolbox device.
+     - Minor
+     - The level above carries the junctions at the drawn sizes. The extraction
+       does not give them.
+     - ``bootstrap`` and every converter bench.
+   * - D3
+     - The first extraction of the latch had 0.2 to 0.46 mV of offset from one
+       crossing of the cross-coupled nets, because Magic couples each edge to the
+       nearest edge on its metal up to 8 um away.
+     - Minor
+     - Two crossings, the second turned round, so each net crosses over once and
+       under once; the clock runs outside the core.
+     - ``strongarm`` (row ``latch_resolve_time``) and the comparator offset in
+       ``make mismatch``.
+   * - D4
+     - The extracted preamp's gain is 0.4 to 1.1% below the schematic's, 4.016 at
+       fast_hot against the lower limit of 4, from the input devices drawn as two
+       halves and the heads of the split resistors.
+     - Minor
+     - None. The gain rows hold on the extraction at every corner and at the
+       crossings of the ranges (4.13 to 4.73).
+     - Rows ``preamp_gain_low`` and ``preamp_gain_supply_ends`` (``comparator``),
+       ``preamp_gain`` (``preamp``), and ``make crossings`` (``doc/crossings.md``).
+

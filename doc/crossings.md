@@ -19,10 +19,11 @@ make crossings JOBS=2
 | fast_hot_slow_passives | ff | 1.32 V | 85 C | wcs |
 
 The corner list is `signoff/crossings/crossings.toml`, which includes
-`signoff/pitsa.toml`, so the rows are the same. `cdac_ac` and `bootstrap` simulate `cdac_half` from its extracted layout (the
-netlist in each run folder carries the extraction's coupling capacitors);
-`comparator` and `driver` are schematic only. The rows
-with `at = {vdd = [1.08, 1.32]}` run again at both supply ends.
+`signoff/pitsa.toml`, so the rows are the same. Every bench simulates `cdac_half`,
+`bootstrap_sw`, `preamp` and `strongarm` from their extracted layouts (the netlist
+in each run folder carries the extraction's coupling capacitors); the drivers, the
+XL reset and the decoupling are schematic. The rows with `at = {vdd = [1.08, 1.32]}`
+run again at both supply ends.
 
 ## Failures met, and what was done
 
@@ -36,26 +37,30 @@ The attempts behind each mend are in `doc/design_notes.md`.
 
 ## Figures of the last run
 
-Every row is met at every crossing. The tables below are typed out by
-`scripts/crossings_tables.py` from `build/crossings.log` (generated, schematic
-except `cdac_half`, which is extracted).
+Every row is met at every crossing, on the drawn switch, preamp, latch and array.
+Against the run on their schematics, the drawn switch's Ron at
+slow_cold_fast_passives rose from 218 to 268 ohm, the lowest preamp gain fell from
+4.152 to 4.135 and the slowest decision went from 0.69 to 0.92 ns. The tables below
+are typed out by `scripts/crossings_tables.py` from `build/crossings.log`
+(generated).
 
 | row | limit | worst | where | range over the runs | status |
 |---|---|---|---|---|---|
-| cpm_ratio | at most 0.08 | 0.0296526  | slow_cold_fast_passives | 0.026781 to 0.029653 | met |
+| cpm_ratio | at most 0.08 | 0.0300397  | slow_cold_fast_passives | 0.027037 to 0.03004 | met |
 | ca_step | at most 0.25 | 0.0105694 LSB | fast_hot_slow_passives | 2.4508e-06 to 0.010569 | met |
-| cpm_ratio_supply_ends | at most 0.08 | 0.0296526  | slow_cold_fast_passives vdd=1.08 | 0.026781 to 0.029653 | met |
-| pedestal_difference | at most 1 | 0.248094 mV | fast_hot_slow_passives | 0.028026 to 0.24809 | met |
-| ron | at most 300 | 217.989 ohm | slow_cold_fast_passives | 177.5 to 217.99 | met |
-| ron_flatness | at most 20 | 10.5178 % | slow_cold_fast_passives | 4.5167 to 10.518 | met |
-| device_voltage | at most 1.5 | 1.39629 V | slow_cold_high_supply | 1.3019 to 1.3963 | met |
-| device_voltage_supply_ends | at most 1.5 | 1.39629 V | slow_cold_high_supply vdd=1.32 | 1.3019 to 1.3963 | met |
-| resolve_time | at most 5 | 0.6917 ns | slow_cold_fast_passives | 0.3458 to 0.6917 | met |
-| preamp_gain_low | at least 4 | 4.15178  | fast_hot_low_supply | 4.1518 to 4.7831 | met |
-| preamp_gain_high | at most 5 | 4.7831  | slow_cold_high_supply | 4.1518 to 4.7831 | met |
-| preamp_gain_supply_ends | at least 4, at most 5 | 4.14998  | fast_hot_low_supply vdd=1.32 | 4.15 to 4.7877 | met |
-| preamp_input_capacitance | at most 50 | 27.243 fF | fast_hot_slow_passives | 26.795 to 27.243 | met |
-| comparator_noise | at most 300 | 254.548 uV | fast_hot_low_supply | 202.63 to 254.55 | met |
+| cpm_ratio_supply_ends | at most 0.08 | 0.0300397  | slow_cold_fast_passives vdd=1.08 | 0.027037 to 0.03004 | met |
+| pedestal_difference | at most 1 | 0.243756 mV | fast_hot_slow_passives | 0.051105 to 0.24376 | met |
+| ron | at most 300 | 267.774 ohm | slow_cold_fast_passives | 190.5 to 267.77 | met |
+| ron_flatness | at most 20 | 13.4325 % | slow_cold_fast_passives | 4.8481 to 13.432 | met |
+| device_voltage | at most 1.5 | 1.3711 V | slow_cold_high_supply | 1.1909 to 1.3711 | met |
+| device_voltage_supply_ends | at most 1.5 | 1.3711 V | slow_cold_high_supply vdd=1.32 | 1.1883 to 1.3711 | met |
+| wake_gate | at most 100 | 0.000585914 mV | fast_hot_slow_passives vdd=1.32 | 1.8709e-06 to 0.00058591 | met |
+| resolve_time | at most 5 | 0.9234 ns | slow_cold_fast_passives | 0.4212 to 0.9234 | met |
+| preamp_gain_low | at least 4 | 4.13486  | fast_hot_low_supply | 4.1349 to 4.7273 | met |
+| preamp_gain_high | at most 5 | 4.72728  | slow_cold_high_supply | 4.1349 to 4.7273 | met |
+| preamp_gain_supply_ends | at least 4, at most 5 | 4.13298  | fast_hot_low_supply vdd=1.32 | 4.133 to 4.7317 | met |
+| preamp_input_capacitance | at most 50 | 24.5523 fF | fast_hot_slow_passives | 24.102 to 24.552 | met |
+| comparator_noise | at most 300 | 237.83 uV | fast_hot_low_supply | 190.1 to 237.83 | met |
 | driver_settling | at most 15 | 6.561 ns | slow_cold_fast_passives | 4.77 to 6.561 | met |
 | reference_error | at most 0.25 | 7.670087e-05 LSB | fast_hot_slow_passives | 0 to 7.6701e-05 | met |
 
@@ -64,12 +69,12 @@ except `cdac_half`, which is extracted).
 | figure | slow_cold_high_supply | fast_hot_low_supply | slow_cold_fast_passives | fast_hot_slow_passives |
 |---|---|---|---|---|
 | cdac_ff | 2409.9 | 2410.8 | 2175 | 2645.8 |
-| cpm_ff | 67.624 | 67.72 | 64.493 | 70.856 |
-| cpm_ratio | 0.028061 | 0.028091 | 0.029653 | 0.026781 |
-| cpm_comparator_ff | 16.701 | 16.826 | 16.607 | 16.926 |
-| cpm_switch_ff | 8.0139 | 7.9731 | 7.6299 | 8.3571 |
+| cpm_ff | 68.403 | 68.431 | 65.335 | 71.535 |
+| cpm_ratio | 0.028385 | 0.028386 | 0.03004 | 0.027037 |
+| cpm_comparator_ff | 15.454 | 15.543 | 15.424 | 15.61 |
+| cpm_switch_ff | 10.04 | 9.9678 | 9.6556 | 10.352 |
 | cpm_array_ff | 15.675 | 15.675 | 15.675 | 15.675 |
-| cpm_routes_ff | 27.235 | 27.246 | 24.582 | 29.898 |
+| cpm_routes_ff | 27.235 | 27.246 | 24.581 | 29.899 |
 | cu_ff | 75.401 | 75.429 | 68.052 | 82.781 |
 | ca_ff | 79.057 | 79.086 | 71.464 | 86.681 |
 | cpl_ff | 38.656 | 39.055 | 37.909 | 39.8 |
@@ -82,31 +87,33 @@ except `cdac_half`, which is extracted).
 
 | figure | slow_cold_high_supply | fast_hot_low_supply | slow_cold_fast_passives | fast_hot_slow_passives |
 |---|---|---|---|---|
-| ron_max_ohm | 205.36 | 182.53 | 217.99 | 177.5 |
-| ron_min_ohm | 187.77 | 174.04 | 197.24 | 169.83 |
-| ron_flatness_pct | 9.3665 | 4.8765 | 10.518 | 4.5167 |
-| vterm_max_v | 1.3963 | 1.306 | 1.3019 | 1.381 |
-| boost_first_v | 0.91766 | 0.90021 | 0.90419 | 0.91225 |
-| boost_last_v | 0.90284 | 0.88389 | 0.88641 | 0.89791 |
-| hold_droop_mv | 0.0035125 | 0.016736 | 0.0050549 | 0.01715 |
-| xl_error_mv | 0.00053495 | 0.00038086 | 0.00043331 | 0.0004369 |
-| pedestal_low_mv | -3.3136 | -3.1548 | -3.017 | -3.4026 |
-| pedestal_high_mv | -3.2488 | -3.1268 | -3.1909 | -3.1545 |
-| pedestal_diff_mv | 0.06484 | 0.028026 | 0.17396 | 0.24809 |
-| in_dip_mv | 15.946 | 8.1386 | 4.4609 | 15.663 |
-| hold_charge_fc | 10.414 | 8.8914 | 9.1372 | 9.7155 |
+| ron_max_ohm | 234.88 | 199.64 | 267.77 | 190.5 |
+| ron_min_ohm | 211.86 | 189.47 | 236.06 | 181.69 |
+| ron_flatness_pct | 10.868 | 5.3699 | 13.432 | 4.8481 |
+| vterm_max_v | 1.3711 | 1.198 | 1.1909 | 1.3563 |
+| boost_first_v | 0.88811 | 0.86478 | 0.86443 | 0.88183 |
+| boost_last_v | 0.85706 | 0.83134 | 0.82479 | 0.85388 |
+| hold_droop_mv | 0.34341 | 0.35474 | 0.3772 | 0.32506 |
+| xl_error_mv | 0.00057566 | 0.00037539 | 0.00047575 | 0.0004371 |
+| pedestal_low_mv | -2.9356 | -2.891 | -2.5469 | -3.1092 |
+| pedestal_high_mv | -2.8845 | -2.8349 | -2.7558 | -2.8654 |
+| pedestal_diff_mv | 0.051105 | 0.056073 | 0.20884 | 0.24376 |
+| in_dip_mv | 8.5345 | 5.5583 | 2.1926 | 11.736 |
+| hold_charge_fc | 14.926 | 13.64 | 8.7892 | 14.751 |
+| wake_gate_mv | 3.6195e-06 | 0.0005534 | 1.8709e-06 | 0.00058591 |
+| wake_in_ua | 8.0374e-07 | 0.0044577 | 8.0394e-07 | 0.0044578 |
 
 ### `comparator`
 
 | figure | slow_cold_high_supply | fast_hot_low_supply | slow_cold_fast_passives | fast_hot_slow_passives |
 |---|---|---|---|---|
-| resolve_ns | 0.4321 | 0.4207 | 0.6917 | 0.3458 |
-| offset_mv | 0.0024414 | -0.0024414 | 0.0024414 | 0.0024414 |
-| preamp_gain | 4.7831 | 4.1518 | 4.6209 | 4.2516 |
-| preamp_pole_ns | 0.59068 | 0.54181 | 0.50044 | 0.626 |
-| cin_ff | 27.099 | 27.051 | 26.795 | 27.243 |
-| ipreamp_ua | 37.781 | 49.373 | 41.273 | 45.7 |
-| noise_est_uvrms | 202.63 | 254.55 | 214.03 | 242.86 |
+| resolve_ns | 0.5464 | 0.5148 | 0.9234 | 0.4212 |
+| offset_mv | 0.046387 | 0.05127 | 0.046387 | 0.05127 |
+| preamp_gain | 4.7273 | 4.1349 | 4.5637 | 4.2355 |
+| preamp_pole_ns | 0.70447 | 0.64329 | 0.60327 | 0.73551 |
+| cin_ff | 24.33 | 24.417 | 24.102 | 24.552 |
+| ipreamp_ua | 37.223 | 48.945 | 40.593 | 45.325 |
+| noise_est_uvrms | 190.1 | 237.83 | 199.92 | 227.82 |
 
 ### `driver`
 

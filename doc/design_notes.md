@@ -82,6 +82,18 @@ fix that is in the design now.
   found the other solution, gate up. The bench sets the hold state with node sets,
   as it does for the comparator's hold latch.
 
+- **The switch woke with its gate boosted while SAMPLE was low (review finding
+  R13).** The first wake case in `bootstrap` passed the unmended switch, because
+  VDD ramped in the same deck and SAMPLE_B, rising with it, kicked CTRL up through
+  XKICK before VREF came. The wake side now has its own VDD, up from the start,
+  and its CTRL, gate, boost and bottom nodes start at 0 V. The unmended switch then
+  ended with its gate 0.64 V above the bottom node and drew 129 uA from IN at
+  fast_hot. A cascoded pull-down from the gate to the bottom node, gated by
+  RELEASE (XGATECAS, XGATEDN), makes gate down the only state with SAMPLE low: the
+  gate stays within 1 uV of the bottom node at every corner and supply end, and Ron
+  (211 ohm), the worst device voltage (1.418 V) and the pedestal difference
+  (0.18 mV) held on the schematic.
+
 ## Comparator
 
 - **A few millivolts of latch hysteresis.** The NAND latch loaded the two latch
@@ -136,6 +148,52 @@ fix that is in the design now.
   N+ area only in part were not flagged by the kit's deck; the own script checks
   both on the drawn array.
 
+## Switch and comparator layout
+
+- **Switch DRC.** The first run failed pSD.b (PMOS 0.6 um apart, now 0.7 um),
+  M1.d (Metal1 area on the shortest strips), nmosi.b (Activ in an isolated p-well
+  needs 1.24 um of nBuLay around it, so the devices sit 0.6 um inside the box) and
+  TM1.a. The kit's cmim PCell draws TopMetal1 only 1.26 um wide for the 1.6 um
+  cross capacitor, which fails TM1.a by itself, so the script draws a wider square
+  over it. Diffusion shared between devices of unequal widths gave ContBar and
+  Gat.d errors, and only the two equal-width cascode stacks share a strip.
+- **The first switch extraction cut the boost from 0.91 to 0.85 V** and put Ron at
+  267 ohm at slow_cold. The gate-side tracks moved next to the row, the track pitch
+  went to 1.0 um, the BOTTOM well went beside the boost n-well and the boost tab
+  next to the PMOS, which brought Ron to 242 ohm on the switch alone.
+- **The switch's well estimates were low by three and eighteen times.** The drawn
+  isolated p-wells hold 33 um^2 (main switch) and 57 um^2 (bottom-node devices).
+  The kit's isolbox device gives 34 fF and 56 fF for them at 0.6 V and tt, against
+  the 12 fF and 3 fF of the schematic. The isolbox device itself stopped the
+  switch bench's operating point at tt (gmin and source stepping failed on its
+  p-well diode with every supply at 0 V), so the level above carries the two
+  junctions as `cparasitic` of those values. The extraction gives none of them.
+- **Preamp input asymmetry in the first extraction.** The gate buses sat above the
+  pair next to a drain bus, which gave INN 1.0 fF of wiring to its own drain
+  against 0.26 fF on INP, multiplied by the gain into several fF of input
+  capacitance. The gate buses moved under the pair, one on each side of the tail
+  bus (0.12 fF each). OUTP and OUTN coupled by 2.7 fF; 1 um between their buses
+  brought it to 1.7 fF.
+- **Extracted preamp gain 0.4 to 1.1% below the schematic** (4.016 at fast_hot
+  against the lower limit of 4). Schematic variants at fast_hot traced it to the
+  input devices drawn as two 2.5 um halves (4.033 to 4.009, the model's
+  narrow-width effect), the loads in two pieces (+0.4%, 140 ohm of heads each) and
+  RB in four pieces (-0.2%). All three together give 4.016, as the extraction. The
+  gain rows hold at every corner, 4.016 at fast_hot the least, and at the crossings
+  of the ranges (4.13 to 4.73), so the loads stay at 43 um.
+- **The extracted latch could not resolve 1 mV** at first. With one pair of
+  cross-coupling tracks, RN sat on the upper one, and Magic couples each edge to
+  the nearest edge on the same metal up to 8 um away (`sidehalo 8`) without
+  screening by lower layers: the clock's Metal2 bar 1.7 um above coupled 71 aF
+  more to RN than to RP. One crossover still left 0.2 to 0.46 mV of offset. The
+  latch now has two crossings, the second turned round, so each net crosses over
+  once on Metal3 and under once on Metal2, and the clock risers run outside the
+  core. RN and RP carry 4.816 and 4.818 fF, and the extracted latch alone has
+  -0.04 to -0.10 mV of offset. The cost is 2.4 fF between RN and RP, and the
+  slowest decision of 1 mV at the latch went from 1.19 to 1.40 ns at slow_cold.
+- **Q and QB short at the first latch LVS.** The loop that joins each output line
+  to the next column's gate pad also ran for the last NAND column.
+
 ## Benches
 
 - **Measurement lines judged as figures.** `meas` prints `name = value`, which the
@@ -177,12 +235,23 @@ fix that is in the design now.
   drives TOP_P and TOP_N in antiphase, as a conversion does, and the preamp's
   differential input then carries its Miller part. `cdac_ac` holds the other
   input at DC. The difference moves the gain, not the DNL.
-- **Model gain error 0.3% above that of `adc_dc`.** The model's gain is the
-  small-signal one at balance, while `adc_dc` takes its endpoint line through
-  inputs of +-0.85 V, over which the preamp leaves balance and its Miller part
-  drops. A scratch ramp of the comparator inputs in antiphase over +-0.425 V a
-  side at tt gave 23.9 fF of average input capacitance against 27.1 fF at
-  balance, which accounts for 0.13% of the gap. The rest was not traced.
+- **Model gain error 0.3% above that of `adc_dc`, and its INL 0.05 LSB against a
+  bow of 0.2 to 0.3 LSB at the eight inputs (review finding R15).** The model's
+  gain was the small-signal one at balance, while the held TOP charge is not
+  linear in the TOP difference. The model bench now steps TOP_P - TOP_N from -1 to
+  +1 V in 50 mV steps about 0.6 V on the loaded array, takes the capacitance of
+  everything on each TOP at each step with the two TOPs driven in antiphase, and
+  solves the held charge with it (`model/charge.py`). The held capacitance a side
+  falls by 12 fF from balance to +-0.8 V at tt (2490.7 fF at balance), by 15 fF at
+  +-0.4 V at slow_cold, and by only 6 fF at +-0.4 V but 11 fF at +-0.8 V at
+  fast_hot. With it the model's gain error is 2.73 / 2.50 / 3.01% at tt /
+  slow_cold / fast_hot against 2.83 / 2.60 / 3.06% from `adc_dc`, and its INL at
+  the eight inputs follows the converter's within 0.05 LSB at every corner (model
+  runs of the `model` bench and `adc_dc` runs with the drawn switch and preamp).
+  The remaining 0.05 to 0.1% of gain was not traced. The sweep takes every element
+  on TOP together, the switch's junctions among them, and was not split by element.
+  The preamp's input charge alone predicted a bow of the opposite sign at fast_hot,
+  and which element turns it round there is not known.
 
 ## Controller on the kit's cells
 
@@ -213,6 +282,18 @@ fix that is in the design now.
   concatenations, which failed the first reset test run falsely. The benches
   count unknown bits with `$countbits` instead.
 
+- **The CMP_CLK enable was not timed (review finding R14).** Synthesis mapped the
+  RTL's latch and AND gate to a generic latch and and2, and the timer found no path
+  through the latch's output. The controller now instantiates the kit's clock-gate
+  cell `sg13g2_lgcp_1` by name (the platform keeps it as don't-use, which only
+  stops synthesis from choosing it), with a behavioural model in
+  `rtl/sg13g2_lgcp_1.sv` for Icarus and d_cosim. Its enable has 0.83 ns of hold
+  and 39.4 ns of setup slack at the slow Liberty corner and 0.31 and 40.6 ns at the
+  fast one. A scratch flow run of the old RTL listed no unconstrained endpoint but
+  the cmp_clk port, so the flow bench also counts the clock-gate cells.
+- **A CMP_EN raised early or late passed the logic bench** (review finding P6).
+  The bench now checks the enable before every rising edge against its contract.
+
 ## Run time and solver tolerance
 
 - **One eight-input run took 194 CPU seconds at tt**, over the plan's three CPU
@@ -234,3 +315,19 @@ fix that is in the design now.
   residues there were +0.81 and -0.16 LSB, so it moved again, to 0.30069 V
   (smallest residue 0.48 LSB at tt). The supply inputs stayed where they were:
   the last residues of their clean conversions are -0.53, -0.51 and -0.50 LSB.
+- **The start-up input had 0.023 LSB of margin at slow_cold.** At 0.30069 V the
+  three corners put it at 670.50 (tt), 669.98 (slow_cold) and 670.94 (fast_hot):
+  their gains differ by up to 0.5%, which spreads a large input over one LSB. Near
+  mid-scale they agree, and at 0.0596 V the positions from `adc_dc` give 543.48,
+  543.39 and 543.56. The smallest residue of `adc_powerup` is now 0.46, 0.40 and
+  0.45 LSB at tt, slow_cold and fast_hot.
+- **ngspice cuts trtol to 1 in every deck with d_cosim** ("Reducing trtol to 1 for
+  xspice 'A' devices"), which only shortens the analog time steps. An `adc_dc` run
+  at tt spent 303 of its 343 CPU seconds in device evaluation over 110,015 time
+  points, 35,126 of them rejected. With `set xtrtol=7` (SPICE's own default) it
+  took 206 s and with 3, 257 s. The eight codes stayed the same and the 80
+  comparator residues moved by at most 0.018 LSB (0.006 LSB at 3). The converter
+  benches with d_cosim now run at 7.
+- **The start-up bench converted a fourth time** that no row read. It now stops
+  after the third conversion.
+
