@@ -88,8 +88,9 @@ XLVALID valid 0 cparasitic c=8f
 * after reset (timestep too small at vdd_wire, with trap and with gear). At
 * slow_cold it still collapsed at reltol 1e-4 where a clock fall crossed the
 * clock buffer's threshold after the step had grown to 250 ps, so the step is
-* held to 0.2 ns.
-.option method=gear reltol=1e-4
+* held to 0.2 ns. At 3e-4 a run takes 35% less time than at 1e-4 and its power
+* at tt moved by 0.2%.
+.option method=gear reltol=3e-4
 
 .control
 save i(VDD) i(VREF) i(VLOGIC) v(sample) v(cmp_clk) v(valid) v(o9) v(o8) v(o7) v(o6) v(o5)

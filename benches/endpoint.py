@@ -98,10 +98,14 @@ def positions(points, residues):
     residues is therefore one step of the DAC at TOP, which scales the last residue:
 
         x = (C | 1) + r10 (2 b1 - 1) / (r9 - r10)
+
+    The comparator's offset moves every last residue by about the same voltage, so
+    the fractions r10 / step may sit several steps from zero with mismatch. They
+    must lie within 1.5 steps of their common centre.
     """
     if len(residues) != len(points) * DECISIONS:
         raise CodesError(f"{len(residues)} residues for {len(points)} conversions")
-    result = []
+    fractions = []
     for index, (_, code) in enumerate(points):
         r9, r10 = residues[index * DECISIONS + DECISIONS - 2:index * DECISIONS + DECISIONS]
         sign = 1 if code & 2 else -1
@@ -109,11 +113,15 @@ def positions(points, residues):
         if step <= 0:
             raise CodesError(f"input {index}: the last two residues ({r9:.6g}, {r10:.6g} V) "
                              f"do not fit code {code}")
-        fraction = r10 / step
-        if not -1.5 < fraction < 1.5:
-            raise CodesError(f"input {index}: last residue is {fraction:.2f} steps from its level")
-        result.append((code | 1) + fraction)
-    return result
+        fractions.append(r10 / step)
+
+    # SPREAD ABOUT THE COMMON OFFSET
+    centre = (max(fractions) + min(fractions)) / 2
+    for index, fraction in enumerate(fractions):
+        if not -1.5 < fraction - centre < 1.5:
+            raise CodesError(f"input {index}: last residue is {fraction - centre:.2f} steps "
+                             f"from the centre of all eight ({centre:.2f})")
+    return [(code | 1) + fraction for (_, code), fraction in zip(points, fractions)]
 
 
 def position_inl(points, places):

@@ -304,7 +304,8 @@ Review of the finished specification
 A reading of the netlists, the flow's timing and the waveforms of ``bootstrap``,
 ``adc_dc`` and ``adc_power`` at tt, slow_cold and fast_hot found R13 to R15. D1 to
 D4 were met while drawing the switch, the preamp and the latch and resimulating the
-converter from their extraction.
+converter from their extraction, and D5 in the first mismatch run on the drawn
+comparator.
 
 .. list-table::
    :header-rows: 1
@@ -384,4 +385,14 @@ converter from their extraction.
        crossings of the ranges (4.13 to 4.73).
      - Rows ``preamp_gain_low`` and ``preamp_gain_supply_ends`` (``comparator``),
        ``preamp_gain`` (``preamp``), and ``make crossings`` (``doc/crossings.md``).
-
+   * - D5
+     - The input positions of ``adc_dc`` stopped the bench on 13 of 30 mismatch
+       seeds, one of them among the five seeds of ``eight_inputs_mismatch``: the
+       post held each last residue within 1.5 DAC steps of zero, while the
+       comparator's offset moves every residue by up to 4.5 steps.
+     - Serious
+     - The post holds each residue within 1.5 steps of the centre of all eight,
+       which the offset does not move.
+     - ``tests/test_endpoint.py`` (a common offset of 3.4 steps passes, one input
+       shifted by 2.5 steps fails) and ``make mismatch`` (``doc/mismatch.md``, 30
+       of 30 seeds placed).

@@ -5,7 +5,8 @@ import sys
 from pathlib import Path
 
 FIGURES = {
-    "adc_dc": ["max_error_lsb", "offset_lsb", "gain_error_pct", "sampled_error_lsb", "residue_min_lsb"],
+    "adc_dc": ["max_error_lsb", "offset_lsb", "gain_error_pct", "sampled_error_lsb", "residue_min_lsb",
+               "inl_inputs_max_lsb"],
     "comparator": ["offset_mv"],
 }
 OFFSET_BUDGET_MV = 30.0

@@ -175,6 +175,23 @@ class PrecisePositions(unittest.TestCase):
         with self.assertRaises(endpoint.CodesError):
             endpoint.positions(self.points(), residues)
 
+    def test_common_comparator_offset_is_accepted(self):
+        offset = 3.4 * 1.9e-3
+        lines = residue_lines(self.PLACES).splitlines()
+        shifted = [lines[0]] + [f"{rise} {float(value) - offset:.9g}"
+                                for rise, value in (line.split() for line in lines[1:])]
+        residues = endpoint.read_residues(self.write("\n".join(shifted) + "\n"))
+        places = endpoint.positions(self.points(), residues)
+        for found, expected in zip(places, self.PLACES):
+            self.assertAlmostEqual(found, expected - 3.4, places=6)
+
+    def test_one_stray_residue_fails(self):
+        residues = endpoint.read_residues(self.write(residue_lines(self.PLACES)))
+        residues[5 * 10 + 8] -= 2.5 * 1.9e-3
+        residues[5 * 10 + 9] -= 2.5 * 1.9e-3
+        with self.assertRaises(endpoint.CodesError):
+            endpoint.positions(self.points(), residues)
+
     def test_truncated_and_garbled_residues_fail(self):
         text = residue_lines(self.PLACES)
         with self.assertRaises(endpoint.CodesError):

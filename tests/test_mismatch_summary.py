@@ -19,7 +19,7 @@ def write_samples(folder, bench, records):
 
 def converter(max_error, offset=0.5, gain=1.9):
     return {"max_error_lsb": max_error, "offset_lsb": offset, "gain_error_pct": gain,
-            "sampled_error_lsb": 0.1, "residue_min_lsb": 0.2}
+            "sampled_error_lsb": 0.1, "residue_min_lsb": 0.2, "inl_inputs_max_lsb": 0.3}
 
 
 def run(folder):
@@ -38,7 +38,7 @@ class MismatchSummary(unittest.TestCase):
         # mean 1, sample sigma sqrt(21) = 4.583
         self.assertIn("| comparator.offset_mv | 1.000 | 4.583 | -4.000 | 5.000 |", result.stdout)
         self.assertIn("3 sigma = 14.75 mV", result.stdout)
-        self.assertIn("| 3 | 3 | 0.5 | 1.9 | 0.1 | 0.2 |", result.stdout)
+        self.assertIn("| 3 | 3 | 0.5 | 1.9 | 0.1 | 0.2 | 0.3 |", result.stdout)
         self.assertIn("| 1 | -4 |", result.stdout)
 
     def test_negative_mean_offset_counts_by_size(self):

@@ -93,6 +93,15 @@ fix that is in the design now.
   gate stays within 1 uV of the bottom node at every corner and supply end, and Ron
   (211 ohm), the worst device voltage (1.418 V) and the pedestal difference
   (0.18 mV) held on the schematic.
+- **Waveforms with the switch, preamp, latch and array extracted.** Read from a
+  copy of `adc_dc` that saved every node of the core, at slow_cold and fast_hot,
+  on the tree of commit cc80ad8: at the first hold entry the gate is within
+  0.07 V of IN 1 ns after SAMPLE falls at slow_cold, and within 0.16 V 0.3 ns
+  after it at fast_hot, with no second rise while SAMPLE is low. TOP stays within
+  0.16 to 1.03 V and XL within -0.023 to 1.023 V over the eight conversions. The
+  latch's RN and RP overshoot to 1.50 V at the precharge edge at fast_hot, under
+  the kit's 1.65 V for sg13_lv devices. Nothing else stood out, and nothing was
+  changed.
 
 ## Comparator
 
@@ -219,6 +228,14 @@ fix that is in the design now.
 - **First start-up code one LSB off at 0.300 V.** The input sat on the 668/669
   edge at tt, and the looser solver tolerance alone gave 669 668 668 668. The
   input moved to 0.301 V, off the edge, where all four codes agree.
+- **Input positions failed with comparator offset.** The first `make mismatch`
+  on the drawn comparator stopped the post of 13 of 30 `adc_dc` seeds with "last
+  residue is N steps from its level". The check wanted each input's last residue
+  within 1.5 DAC steps of zero, but the comparator decides about its own offset, so
+  every last residue moves by that offset (up to 4.5 steps at 4.98 mV sigma). The
+  positions themselves do not depend on it. The check now holds each residue
+  within 1.5 steps of the centre of all eight. Seed 4, one of the five that the
+  sign-off runs for `eight_inputs_mismatch`, was among the 13.
 
 ## Model
 
@@ -330,4 +347,16 @@ fix that is in the design now.
   benches with d_cosim now run at 7.
 - **The start-up bench converted a fourth time** that no row read. It now stops
   after the third conversion.
-
+- **`adc_power` ran past its 20-minute time-out.** On this machine one run at tt
+  took 22.5 minutes at reltol 1e-4 (run folders of `signoff sim`, beside three
+  other runs). The first 150 ns alone took 290 s on the tree of a67b7d1 and on
+  the drawn blocks alike, so the drawn blocks did not cause it: 80% of the time is
+  device evaluation of the 2,600 transistors of the routed controller. At 3e-4
+  the runs took 14.3, 14.6 and 14.2 minutes at tt, slow_cold and fast_hot, with
+  134.65 uW at tt against 134.94 uW at 1e-4 and the same reference code. The
+  bench now runs at 3e-4 with a 30-minute time-out.
+- **A longer largest step saved nothing.** `adc_dc` at tt with the largest time
+  step at 3 ns in place of 1 ns (a scratch copy, run beside the unchanged bench on
+  the same machine) took 310 s against 319 s, with the same eight codes and the
+  sampled differential moved from 0.047 to 0.062 LSB at the upper input: the
+  clock and DAC edges set the step, not the bound. The bound stays at 1 ns.
