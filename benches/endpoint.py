@@ -136,7 +136,7 @@ def main():
     vref = float(os.environ.get("SIGNOFF_VREF", "1.0"))
     try:
         points = read_codes(os.path.join(folder, CODES_FILE))
-        places = positions(points, read_residues(os.path.join(folder, RESIDUES_FILE)))
+        residues = read_residues(os.path.join(folder, RESIDUES_FILE))
     except CodesError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
@@ -144,6 +144,13 @@ def main():
         print(f"{name} = {value:.4f}")
 
     # PRECISE POSITIONS
+    # Residues that do not fit their codes are a converter fault, not a bench
+    # fault. The code figures stand, and the rows on the positions get no value.
+    try:
+        places = positions(points, residues)
+    except CodesError as error:
+        print(f"error: no input positions: {error}", file=sys.stderr)
+        return 0
     inl = position_inl(points, places)
     for index, (place, error) in enumerate(zip(places, inl)):
         print(f"position_{index} = {place:.4f}")

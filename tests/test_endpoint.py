@@ -120,6 +120,28 @@ class CodesFile(unittest.TestCase):
         self.assertRegex(result.stdout, r"position_7 = 967\.5000\n")
         self.assertRegex(result.stdout, r"inl_inputs_max_lsb = 0\.0\d*\n")
 
+    def test_script_with_unfitting_residues_prints_codes_only(self):
+        with tempfile.TemporaryDirectory() as folder:
+            with open(os.path.join(CASES, "codes_ideal.txt")) as source:
+                text = source.read()
+            with open(os.path.join(folder, "codes.txt"), "w") as handle:
+                handle.write(text)
+            codes = [int(line.split()[1]) for line in text.splitlines() if line.strip()]
+            lines = residue_lines([code + 0.5 for code in codes]).splitlines()
+            for rise in (19, 20):
+                value = float(lines[rise].split()[1]) - 3 * 1.9e-3
+                lines[rise] = f"{rise} {value:.9g}"
+            with open(os.path.join(folder, "residues.txt"), "w") as handle:
+                handle.write("\n".join(lines) + "\n")
+            environment = dict(os.environ, SIGNOFF_DIR=folder)
+            result = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "endpoint.py")],
+                                    env=environment, capture_output=True, text=True)
+        self.assertEqual(result.returncode, 0)
+        self.assertRegex(result.stdout, r"max_error_lsb = 0\.000\d\n")
+        self.assertNotIn("position_", result.stdout)
+        self.assertNotIn("inl_", result.stdout)
+        self.assertIn("error: no input positions", result.stderr)
+
     def test_script_without_residues_prints_no_figure(self):
         with tempfile.TemporaryDirectory() as folder:
             with open(os.path.join(CASES, "codes_ideal.txt")) as source, \

@@ -236,6 +236,14 @@ fix that is in the design now.
   positions themselves do not depend on it. The check now holds each residue
   within 1.5 steps of the centre of all eight. Seed 4, one of the five that the
   sign-off runs for `eight_inputs_mismatch`, was among the 13.
+- **The swapped-plates fault stopped being caught.** In the first clean-clone CI
+  run with the mended check (commit 4e58885), the faulted converter's residues
+  did not fit its codes (one input 65 steps from the others), so the post exited
+  with an error and `eight_inputs_typical` had no value instead of 110 LSB, which
+  the faults check does not count as caught. Residues that do not fit are a fault
+  of the converter, not of the bench: the post now prints the code figures, says
+  on stderr that it has no positions, and leaves the position figures out, so the
+  rows on them fail as unmeasured. A missing or garbled file still stops it.
 
 ## Model
 
@@ -261,11 +269,12 @@ fix that is in the design now.
   solves the held charge with it (`model/charge.py`). The held capacitance a side
   falls by 12 fF from balance to +-0.8 V at tt (2490.7 fF at balance), by 15 fF at
   +-0.4 V at slow_cold, and by only 6 fF at +-0.4 V but 11 fF at +-0.8 V at
-  fast_hot. With it the model's gain error is 2.73 / 2.50 / 3.01% at tt /
+  fast_hot. With it the model's gain error is 2.80 / 2.57 / 3.07% at tt /
   slow_cold / fast_hot against 2.83 / 2.60 / 3.06% from `adc_dc`, and its INL at
-  the eight inputs follows the converter's within 0.05 LSB at every corner (model
-  runs of the `model` bench and `adc_dc` runs with the drawn switch and preamp).
-  The remaining 0.05 to 0.1% of gain was not traced. The sweep takes every element
+  the eight inputs follows the converter's within 0.042 LSB at every corner (the
+  `model` and `adc_dc` runs of the clean-clone CI run on commit 4e58885). An
+  earlier model run, before the latch was drawn, gave 2.73 / 2.50 / 3.01%, and
+  what closed that gap was not traced. The sweep takes every element
   on TOP together, the switch's junctions among them, and was not split by element.
   The preamp's input charge alone predicted a bow of the opposite sign at fast_hot,
   and which element turns it round there is not known.
