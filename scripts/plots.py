@@ -113,7 +113,7 @@ def plot_transfer(spec, folder):
         code_axis.plot(inputs, codes, "o-", ms=4, color=COLOURS[corner], label=corner)
         error_axis.plot(inputs, errors, "o-", ms=4, color=COLOURS[corner], label=corner)
     code_axis.set_ylabel("code")
-    code_axis.set_title("Transistor converter, extracted array, eight DC inputs", fontsize=9)
+    code_axis.set_title("Transistor converter, drawn blocks extracted, eight DC inputs", fontsize=9)
     code_axis.legend(fontsize=8)
     error_axis.set_ylabel("from endpoint line (LSB)")
     error_axis.set_xlabel("VINP - VINN (V)")

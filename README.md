@@ -28,169 +28,186 @@ VREF -10R-1nH- decap -> drivers, boost capacitors, preamp    VDD -1R-1nH- decap 
 The top plates sample the input, and the bottom plates switch the conventional way
 with the N side always the complement of the P side. XL does not sample: it is held
 at the rail of its own LSB plates while SAMPLE is high. Each sampling switch takes
-its gate down first at hold entry, and a 3.8 fF capacitor from the other side's
-TOP to its boost bottom node cancels the input-dependent part of its pedestal.
-Its boost capacitor and the preamp run from VREF, so neither follows the supply.
-The controller (`rtl/sar_ctrl.sv`) runs in ngspice through d_cosim and Icarus in
-the converter benches, and reaches the analog blocks through kit standard cells on
-VDD. The power bench runs it as its routed netlist on the kit's cell transistors.
+its gate down first at hold entry, holds it down whenever SAMPLE is low, and
+cancels the input-dependent part of its pedestal with a 3.8 fF capacitor from the
+other side's TOP. Its boost capacitor and the preamp run from VREF, so neither
+follows the supply. The controller (`rtl/sar_ctrl.sv`) gates the latch clock with
+the kit's clock-gate cell and runs in ngspice through d_cosim and Icarus in the
+converter benches, reaching the analog blocks through kit standard cells on VDD.
+The power bench runs it as its routed netlist on the kit's cell transistors.
 
-| cell | ports | contents |
-|---|---|---|
-| `bootstrap_sw` | VDD VREF VSS SAMPLE IN TOP CROSS | bootstrapped NMOS switch, 385 fF cap_cmim boost capacitor charged from VREF, cross capacitor to the other TOP (CROSS) |
-| `xl_reset` | VDD VSS VREF SAMPLE XL | transmission gate from XL to its hold rail |
-| `cdac_half` | TOP XL BM4..BM0 BL4..BL0 VSS | 63 units of 7 x 7 um, Ca and a dummy ring, drawn by `layout/cdac_half.py` |
-| `cdac_driver` | VREF VSS D9..D0 B9..B0 | ten inverters from VREF, sized per weight |
-| `decap` | VDD VREF VSS | 100 pF PMOS decoupling on each supply |
-| `preamp` | VDD VREF VSS EN INP INN OUTP OUTN | resistively loaded NMOS pair, bias and loads from VREF, gain 4.0 to 4.9 |
-| `strongarm` | VDD VSS CLK INP INN Q QB | StrongARM latch with a NAND hold latch |
+| cell | ports | contents | drawn |
+|---|---|---|---|
+| `cdac_half` | TOP XL BM4..BM0 BL4..BL0 VSS | 63 units of 7 x 7 um, Ca and a dummy ring | `layout/cdac_half.py` |
+| `bootstrap_sw` | VDD VREF VSS SAMPLE IN TOP CROSS BODY BOTTOM | bootstrapped NMOS switch in an isolated p-well, 385 fF boost capacitor charged from VREF, cross capacitor to the other TOP | `layout/bootstrap_sw.py` |
+| `preamp` | VDD VREF VSS EN INP INN OUTP OUTN | resistively loaded NMOS pair, bias and loads from VREF, gain 4.0 to 4.9 | `layout/preamp.py` |
+| `strongarm` | VDD VSS CLK INP INN Q QB | StrongARM latch with a NAND hold latch | `layout/strongarm.py` |
+| `xl_reset` | VDD VSS VREF SAMPLE XL | transmission gate from XL to its hold rail | schematic |
+| `cdac_driver` | VREF VSS D9..D0 B9..B0 | ten inverters from VREF, sized per weight | schematic |
+| `decap` | VDD VREF VSS | 100 pF PMOS decoupling on each supply | schematic |
 
+BODY and BOTTOM are the switch's two isolated p-wells. They are ports so that the
+level above can carry the wells' junctions, which the extraction does not give.
 `blocks/comparator.sp` and `blocks/pitsa_core.sp` are the levels above. The core
-carries the estimated loads of the routes outside the drawn array as kit
-`cparasitic` elements.
+carries the estimated loads of the routes between blocks as kit `cparasitic`
+elements.
 
-## The drawn DAC array
+## Results
+
+The figures below come from the whole sign-off run of `.ci/run` on a clean clone
+of commit 4e58885 (`signoff run signoff/pitsa.toml`, report in
+`build/signoff/pitsa/report.json`), which ended SIGNOFF PASS with every row met.
+Every converter bench and the model simulate the switch, the preamp, the latch
+and the DAC array from their extracted layouts, and the drivers, the XL reset and
+the decoupling from their schematics; the table says "drawn blocks" for that.
+Rows marked own are the project's additions in `signoff/pitsa.toml`.
+`doc/datasheet.md` lists every row with its source.
+
+| row | limit | figure | corner | source | run |
+|---|---|---|---|---|---|
+| dnl_systematic | at most 0.5 LSB | 0.060 LSB | fast_hot | model, drawn blocks | `model` |
+| inl_systematic | at most 1 LSB | 0.312 LSB | fast_hot | model, drawn blocks | `model` |
+| dnl_mismatch_3sigma | at most 1 LSB | 0.441 LSB (500 arrays) | tt | model, drawn blocks | `model` |
+| model_agreement | at most 0.15 LSB | 0.0030 LSB | fast_hot | model against transistor bit weights | `model` |
+| sndr_nyquist (stretch) | at least 58 dB | 60.3 dB | tt | model, noise an estimate | `model` |
+| eight_inputs_typical | at most 2 LSB | 0.71 LSB | tt | drawn blocks | `adc_dc` |
+| eight_inputs | at most 4 LSB | 0.71 LSB (worst) | tt | drawn blocks | `adc_dc` |
+| eight_inputs_mismatch | at most 4 LSB | 0.86 LSB (worst of 5 seeds) | tt | drawn blocks | `adc_dc` |
+| eight_input_inl (own) | at most 0.5 LSB | 0.254 LSB | fast_hot | drawn blocks | `adc_dc` |
+| endpoint_codes (own) | at most 40 LSB | 9 LSB | slow_cold | drawn blocks | `adc_dc` |
+| sampled_differential (own) | at most 0.5 LSB | 0.091 LSB | slow_cold | drawn blocks | `adc_dc` |
+| supply_square_wave | at most 1 LSB | 0 LSB at every corner | | drawn blocks | `adc_supply` |
+| supply_square_wave_mismatch (own) | at most 1 LSB | 1 LSB at one of 5 seeds, 0 at the others | tt | drawn blocks | `adc_supply` |
+| supply_reference (own) | at most 8 LSB | 0 LSB at every corner | | drawn blocks | `adc_supply` |
+| startup | at most 1 LSB | 0 LSB at every corner | | drawn blocks | `adc_powerup` |
+| startup_reference (own) | at most 40 LSB | 0.90 LSB | every corner | drawn blocks | `adc_powerup` |
+| power | at most 400 uW | 134.7 uW | tt | drawn blocks, routed controller on kit cells | `adc_power` |
+| power_reference (own) | at most 8 LSB | 2.6 LSB | tt | the same | `adc_power` |
+| cpm_ratio | at most 0.08 | 0.0300 | fast_hot | drawn blocks | `cdac_ac` |
+| ca_step (own) | at most 0.25 LSB | 0.0073 LSB | slow_cold | drawn blocks | `cdac_ac` |
+| ron (own) | at most 300 ohm | 237 ohm | slow_cold | drawn blocks | `bootstrap` |
+| device_voltage (own) | at most 1.5 V | 1.352 V | fast_hot | drawn blocks | `bootstrap` |
+| wake_gate (own) | at most 100 mV | 0.0006 mV | fast_hot, 1.32 V | drawn blocks | `bootstrap` |
+| pedestal_difference (own) | at most 1 mV | 0.106 mV | slow_cold | drawn blocks | `bootstrap` |
+| resolve_time (own) | at most 5 ns | 0.91 ns | slow_cold | drawn blocks | `comparator` |
+| preamp_gain_low, _high (own) | 4 to 5 | 4.016 to 4.882 | fast_hot, slow_cold | drawn blocks | `comparator` |
+| comparator_noise (own) | at most 300 uV | 250 uV | fast_hot | drawn blocks, an estimate from .noise | `comparator` |
+| driver_settling (own) | at most 15 ns | 7.47 ns | slow_cold | driver schematic, drawn array | `driver` |
+| setup and hold slack | at least 0 ns | 5.07 / 0.201 ns slow, 5.39 / 0.120 ns fast | Liberty corners, 5% derate | routed controller | `flow` |
+| gating_slack_slow, _fast (own) | at least 0 ns | 0.830 ns, 0.308 ns | Liberty corners | routed controller | `flow` |
+| unconstrained_endpoints (own) | 0 | 0 | | routed controller | `flow` |
+| logic_bench, logic_reset | 0 | 0 failures, 0 unknown bits | | RTL in Icarus | `logic` |
+
+## The drawn blocks
+
+Each block is drawn by one klayout.db script run with `$PYTHON_EXE`, which writes
+`build/gds/CELL.gds` from the kit's PCells and labels every port on metal in the
+top cell. Each has a configuration of its own in `signoff/`, which runs the kit's
+DRC, LVS against the block's schematic, extraction, and one row on the block alone
+at every corner. `layout/check_rules.py` measures rule LU.b and the wide-metal
+spacing rules on all four (`make rules`).
+
+| block | configuration | bounding box | wiring, extracted | LVS | own row | tt | slow_cold | fast_hot |
+|---|---|---|---|---|---|---|---|---|
+| `cdac_half` | `signoff/cdac.toml` | 173.76 x 53.98 um | 468.5 fF | 64 devices, 13 ports | cpm_ratio | 0.0077 | 0.0071 | 0.0084 |
+| `bootstrap_sw` | `signoff/bootstrap.toml` | 53.70 x 39.54 um | 92.3 fF | 24 devices, 9 ports | ron (at most 300 ohm) | 211 ohm | 241 ohm | 206 ohm |
+| `preamp` | `signoff/preamp.toml` | 32.34 x 23.13 um | 51.7 fF | 13 devices, 8 ports | preamp_gain (4 to 5) | 4.479 | 4.882 | 4.016 |
+| `strongarm` | `signoff/strongarm.toml` | 11.66 x 17.09 um | 22.2 fF | 27 devices, 7 ports | latch_resolve_time (at most 5 ns) | 0.71 ns | 1.40 ns | 0.48 ns |
+
+Every block ends SIGNOFF PASS with no DRC violation in the same CI run. Each
+own row is on the block alone from its extraction, with kit capacitors standing
+in for its load: the switch into an array-like load, the preamp into a copy of
+the latch input pair, and the latch fed 1 mV as from the preamp.
 
 ![cdac_half layout](doc/plots/cdac_half.png)
 
-`layout/cdac_half.py`, one klayout.db script run with `$PYTHON_EXE`, writes
-`build/gds/cdac_half.gds` for one side: 31 MSB and 32 LSB units of 7 x 7 um and the
-MIM part of Ca as kit cap_cmim PCells, each bit group common-centroid about the
-centre of its half, a ring of dummy units tied to VSS, substrate ties, TOP and XL
-on TopMetal1 straps over their own half only, and the metal part of Ca as a TOP
-finger beside the XL spine. The array is 173.76 x 53.98 um at an 8.5 um pitch.
-`blocks/ca_sizing.py` takes C_L, C_pL and Cu from `cdac_ac` on the extracted
+`layout/cdac_half.py` draws one side: 31 MSB and 32 LSB units of 7 x 7 um and the
+MIM part of Ca, each bit group common-centroid about the centre of its half, a
+ring of dummy units tied to VSS, substrate ties, TOP and XL on TopMetal1 straps
+over their own half only, and the metal part of Ca as a TOP finger beside the XL
+spine. `blocks/ca_sizing.py` takes C_L, C_pL and Cu from `cdac_ac` on the extracted
 array and gives the MIM side (7.115 um) and finger length (11.56 um) that the
-script draws (`blocks/ca_sizing.txt`). `signoff/cdac.toml` signs the array off
-alone: DRC, LVS and `cpm_ratio` on its extraction. `layout/check_rules.py` measures
-rule LU.b and the wide-metal spacing rules on the drawn GDS (`make rules`).
+script draws.
+
+![bootstrap_sw layout](doc/plots/bootstrap_sw.png)
+
+`layout/bootstrap_sw.py` draws the switch as one row of devices in their wells:
+the main, body and boost-path devices in one isolated p-well (BODY), the devices
+sourced at the bottom node in another (BOTTOM), the boost-side PMOS in an n-well on
+the boost node, and the MIM capacitors above, with the boost capacitor's bottom
+plate on the bottom node. The junctions of the two p-wells, 33 and 57 um^2, stand
+in `pitsa_core.sp` as 34 and 56 fF, the kit's isolbox device at 0.6 V.
+
+![preamp layout](doc/plots/preamp.png)
+
+`layout/preamp.py` draws the input pair common-centroid (ABBA with a dummy at each
+end), the four tail copies with the bias device in one row, the load resistors
+interleaved in two pieces each, and the two output capacitors alike.
+
+![strongarm layout](doc/plots/strongarm.png)
+
+`layout/strongarm.py` draws the latch mirrored about its centre line. The two
+cross-coupled nets cross twice, the second crossing turned round, so that each
+net passes over once and under once and RN and RP carry the same wiring within
+2 aF.
 
 ## The model
 
 `model/` is a Python package (`python3 -m model` is the sign-off's `model`
 bench). At the corner it is given, it writes its own ngspice decks on the loaded
-array (`pitsa_side` with the extracted `cdac_half`, the sampling switch, the XL
-reset, the wire estimates and the comparator on TOP), drives each bottom-plate net
-in turn and reads its capacitance to TOP and to XL. It solves the two floating top
-plates with these (`model/array.py`), so every bit keeps its own coupling, and
-prints the lumped C_pM, C_pL, Ca and chi beside them. From the weights it gives the
-transitions of all 1024 codes, DNL and INL against the endpoint line, and offset
-and gain error (`model/linearity.py`). It draws 500 differential arrays with the
-kit's cap_cmim mismatch, 1% / sqrt(area in um^2) for each device, with a fixed
+array (`pitsa_side` with the drawn blocks, the wire estimates and the comparator
+on TOP), drives each bottom-plate net in turn and reads its capacitance to TOP and
+to XL. It solves the two floating top plates with these (`model/array.py`), so
+every bit keeps its own coupling, and prints the lumped C_pM, C_pL, Ca and chi
+beside them. The held charge on TOP is not linear in the TOP difference, mostly
+through the preamp's input pair: the bench steps TOP_P - TOP_N from -1 to +1 V,
+reads the capacitance of everything on each TOP at each step, and turns each
+comparison level into the input whose held charge reaches it
+(`model/charge.py`). From that it gives the transitions of all 1024 codes, DNL
+and INL against the endpoint line, offset and gain error, and the INL at the eight
+inputs of `adc_dc` (`model/linearity.py`). It draws 500 differential arrays with
+the kit's cap_cmim mismatch, 1% / sqrt(area in um^2) for each device, with a fixed
 seed, and takes mean + 3 sigma of max DNL. SNDR at a Nyquist input adds kT/C of
 the sampled array and the comparator's input noise, an estimate from `.noise` on
 the preamp with its latch in the same bench. A transient of the same array with
 `cdac_driver` measures the ten bit weights at TOP, and `dnl_agreement_lsb` is the
-difference of the two max DNL figures. The model assumes a sampling gain of 1:
-TOP holds the input exactly at hold entry, with the pedestal common to both sides.
+difference of the two max DNL figures.
 
 ## The controller
 
-`tb/run.sh` is the `logic` bench. `tb/sar_ctrl_tb.sv` converts 454 inputs
-back to back around a behavioural converter (`tb/sar_adc_model.sv`, the split DAC
-from its unit counts and a latched comparator): both ends and beyond, points 0.02
-LSB either side of the code edges at every carry, code centres, random inputs with
-a fixed seed, idle spells and four resets in mid-conversion. It checks DOUT, VALID
-for one clock, DACN against DACP at every change, the SAMPLE edges, CMP_CLK in
-cycles 2 to 11 only, and the reset state, and prints `failures`.
-`tb/sar_ctrl_reset_tb.sv` asserts reset at power-up with every input unknown and
-in each of the 24 clock phases of a conversion, and counts unknown or floating
-output bits for 51 clocks after each release (`unknown_after_reset`).
+`tb/run.sh` is the `logic` bench. `tb/sar_ctrl_tb.sv` converts 454 inputs back to
+back around a behavioural converter (`tb/sar_adc_model.sv`): both ends and beyond,
+points 0.02 LSB either side of the code edges at every carry, code centres, random
+inputs with a fixed seed, idle spells and four resets in mid-conversion. It checks
+DOUT, VALID for one clock, DACN against DACP at every change, the SAMPLE edges,
+CMP_CLK in cycles 2 to 11 only, the reset state, and the preamp enable, and prints
+`failures`. `tb/sar_ctrl_reset_tb.sv` asserts reset at power-up with every input
+unknown and in each of the 24 clock phases of a conversion, and counts unknown or
+floating output bits for 51 clocks after each release (`unknown_after_reset`).
+
+The controller's contract with the analog core:
+
+| signal | timing |
+|---|---|
+| SAMPLE | rises on the falling clock edge in cycle 11, falls on the falling edge in cycle 1 |
+| CMP_CLK | CLK gated by the kit's `sg13g2_lgcp_1`, pulses in cycles 2 to 11 only |
+| CMP_EN | low in reset, high from the third rising edge after reset is released (the edge that starts the first cycle 0) until the next reset |
+| DACP, DOUT, VALID | change on falling clock edges |
 
 `flow/run.sh` runs the kit's stock OpenROAD flow (`$FLOW_HOME`) on
 sg13g2_stdcell with `flow/config.mk` and `flow/sar_ctrl.sdc`: 24 MHz, a generated
 clock on `cmp_clk`, and input and output delays from the analog core's timing.
 `flow/bench.sh` is the `flow` bench. It runs the flow on one thread, times the
 routed result with OpenROAD at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C)
-Liberty corners with a 5% derate, one corner a session, reads the route
+Liberty corners with a 5% derate, one corner a session, prints the setup and hold
+slack of the clock gate's enable, counts the clock-gate cells and every endpoint
+that the timer leaves unconstrained other than the cmp_clk port, reads the route
 violations, and checks that `flow/sar_ctrl_cells.sp` is current.
 `flow/cells_netlist.py` types that file out of the routed result (generated, not
 edited by hand): the kit's cells as SPICE instances and one lumped `cparasitic`
 a net with its routed wire capacitance. `adc_power` runs it in place of d_cosim,
-from the same VDD.
-
-## Results
-
-The figures below come from the whole sign-off run of `.ci/run` on a clean clone
-of commit 12127c2 (`signoff run signoff/pitsa.toml`, report in
-`build/signoff/pitsa/report.json`), which ended SIGNOFF PASS with every row met.
-Every block is simulated from its schematic except `cdac_half`, which every bench
-simulates from its extracted layout. Rows marked own are the project's additions
-in `signoff/pitsa.toml`. `doc/datasheet.md` lists every row with its source.
-
-| row | limit | figure | corner | source | run |
-|---|---|---|---|---|---|
-| dnl_systematic | at most 0.5 LSB | 0.058 LSB | fast_hot | model, extracted array | `model` |
-| inl_systematic | at most 1 LSB | 0.053 LSB | fast_hot | model, extracted array | `model` |
-| dnl_mismatch_3sigma | at most 1 LSB | 0.442 LSB (500 arrays) | tt | model, extracted array | `model` |
-| model_agreement | at most 0.15 LSB | 0.0030 LSB | fast_hot | model against transistor bit weights | `model` |
-| sndr_nyquist (stretch) | at least 58 dB | 60.8 dB | tt | model, noise an estimate | `model` |
-| eight_inputs_typical | at most 2 LSB | 0.57 LSB | tt | schematic, extracted DAC | `adc_dc` |
-| eight_inputs | at most 4 LSB | 0.71 LSB (worst) | slow_cold | schematic, extracted DAC | `adc_dc` |
-| eight_inputs_mismatch | at most 4 LSB | 0.71 LSB (worst of 5 seeds) | tt | schematic, extracted DAC | `adc_dc` |
-| endpoint_codes (own) | at most 40 LSB | 9 LSB | slow_cold | schematic, extracted DAC | `adc_dc` |
-| sampled_differential (own) | at most 0.5 LSB | 0.115 LSB | slow_cold | schematic, extracted DAC | `adc_dc` |
-| supply_square_wave | at most 1 LSB | 0 LSB at every corner | | schematic, extracted DAC | `adc_supply` |
-| supply_square_wave_mismatch (own) | at most 1 LSB | 0 LSB at each of 5 seeds | tt | schematic, extracted DAC | `adc_supply` |
-| supply_reference (own) | at most 8 LSB | 0 LSB at every corner | | schematic, extracted DAC | `adc_supply` |
-| startup | at most 1 LSB | 0 LSB at every corner | | schematic, extracted DAC | `adc_powerup` |
-| startup_reference (own) | at most 40 LSB | 4.0 LSB | slow_cold | schematic, extracted DAC | `adc_powerup` |
-| power | at most 400 uW | 135.4 uW | tt | schematic, extracted DAC, routed controller on kit cells | `adc_power` |
-| power_reference (own) | at most 8 LSB | 2.6 LSB | tt | the same | `adc_power` |
-| cpm_ratio | at most 0.08 | 0.0297 | fast_hot | schematic, extracted DAC | `cdac_ac` |
-| cpm_ratio_supply_ends (own) | at most 0.08 | 0.0297 | fast_hot, 1.08 V | schematic, extracted DAC | `cdac_ac` |
-| ca_step (own) | at most 0.25 LSB | 0.0073 LSB | slow_cold | extracted DAC | `cdac_ac` |
-| logic_bench, logic_reset | 0 | 0 failures, 0 unknown bits | | RTL in Icarus | `logic` |
-| setup_slack_slow, setup_slack_fast | at least 0 ns | 5.06 ns, 5.39 ns | slow and fast Liberty | routed controller, 5% derate | `flow` |
-| hold_slack_slow, hold_slack_fast | at least 0 ns | 0.184 ns, 0.120 ns | slow and fast Liberty | routed controller, 5% derate | `flow` |
-| route_violations | 0 | 0 | | routed controller | `flow` |
-| routed_netlist_current (own) | 0 lines | 0 | | routed controller | `flow` |
-
-The converter codes for the eight inputs from -0.85 to +0.85 V are 64, 192, 320,
-447, 576, 703, 831 and 959 at tt, with an offset of 0 LSB at every corner and a
-gain error of +2.83% at tt, +2.60% at slow_cold and +3.06% at fast_hot against a
-1.0 V reference. The model gives +3.13%, +2.98% and +3.33%. Both are mostly the
-top-plate parasitic, and the datasheet explains the gap. The smallest comparator
-residue over a run, which shows how far a one-code row is from an edge, is 0.43
-LSB or more in `adc_supply` at every corner, and in `adc_powerup` 0.48 LSB at tt,
-where its input is centred, but 0.021 LSB at slow_cold and 0.056 LSB at fast_hot
-(`adc_dc` inputs are not centred: 0.007 to 0.23 LSB).
-
-The power at tt is 64.5 uW from VREF (preamp, drivers and boost capacitors),
-5.5 uW from VDD for the analog blocks and 65.3 uW for the routed controller. Run
-outside CI, the same bench gives 113.8 uW at slow_cold and 170.0 uW at fast_hot.
-
-The block benches hold their own rows at every corner (schematic; `bootstrap`
-loads the switches with the extracted array):
-
-| row | limit | worst figure | corner | run |
-|---|---|---|---|---|
-| ron | at most 300 ohm | 208 ohm | slow_cold | `bootstrap` |
-| ron_flatness | at most 20% | 11.8% | slow_cold | `bootstrap` |
-| device_voltage | at most 1.5 V | 1.374 V | fast_hot | `bootstrap` |
-| device_voltage_supply_ends (own) | at most 1.5 V | 1.406 V | slow_cold, 1.32 V | `bootstrap` |
-| pedestal_difference (own) | at most 1 mV | 0.119 mV | slow_cold | `bootstrap` |
-| resolve_time | at most 5 ns | 0.69 ns | slow_cold | `comparator` |
-| preamp_gain_low, preamp_gain_high | 4 to 5 | 4.03 to 4.94 | fast_hot, slow_cold | `comparator` |
-| preamp_gain_supply_ends (own) | 4 to 5 | 4.03 to 4.94 | | `comparator` |
-| preamp_input_capacitance | at most 50 fF | 27.4 fF | slow_cold | `comparator` |
-| comparator_noise (estimate from .noise) | at most 300 uV | 268 uV | fast_hot | `comparator` |
-| driver_settling | at most 15 ns | 7.5 ns | slow_cold | `driver` |
-| reference_error | at most 0.25 LSB | 0.0001 LSB | fast_hot | `driver` |
-
-The loaded array at tt gives C_dac = 2410 fF, C_pM = 67.6 fF with the other
-comparator input held (comparator 16.7,
-switch 8.0, array wiring 15.7, routes and the rest 27.2), Cu = 75.4 fF,
-Ca = 79.07 fF, C_pL = 38.6 fF and C_L = 2451 fF, on the extracted array
-(`cdac_ac`). `signoff run signoff/cdac.toml` passes: no DRC error, LVS matches
-64 devices and 13 ports, 468.5 fF of extracted wiring, and cpm_ratio of the array
-alone 0.0071 to 0.0084.
-
-Outside CI, `make crossings` holds every block row at the four crossings of the
-supply, temperature and passive ranges (`doc/crossings.md`), and `make mismatch`
-gives 0.86 LSB worst max error over 30 seeds and a comparator offset of 12.4 mV
-at 3 sigma against its 30 mV budget (`doc/mismatch.md`). `doc/design_notes.md`
-keeps the failures met on the way, and `doc/design_review.rst` the review table.
+from the same VDD. `rtl/sg13g2_lgcp_1.sv` is a behavioural model of the kit's
+clock-gate cell for Icarus and d_cosim only; the flow takes the kit's cell.
 
 ## Set-up
 
@@ -201,9 +218,9 @@ with its Python module (`klayout.db`), Magic and Netgen, OpenROAD and Yosys with
 OpenROAD-flow-scripts under `$FLOW_HOME`, and the IHP SG13G2 PDK under `$PDK_ROOT`.
 
 ```
-make adc_dc          # builds the controller and the array, converts the eight inputs at tt
-make gds             # draws build/gds/cdac_half.gds
-make rules           # LU.b and the wide-metal spacing rules on the drawn array
+make adc_dc          # builds the controller and the layouts, converts the eight inputs at tt
+make gds             # draws every block into build/gds
+make rules           # LU.b and the wide-metal spacing rules on the drawn blocks
 make test            # the project's own tests
 make flow            # the controller through the stock OpenROAD flow, into build/flow
 make routed_netlist  # types the routed controller out as kit cells, into build/flow
@@ -218,22 +235,37 @@ The `flow` bench fails on a stale copy (row `routed_netlist_current`).
 
 `.ci/run` builds everything, runs `make test` and `make rules`, then `signoff run`
 on each configuration in `signoff/`. It fails on SIGNOFF FAIL or ERROR.
-On a clean clone of 12127c2 it took 26.0 minutes on 8 cores (136 CPU minutes) and
-ended SIGNOFF PASS for both `cdac` and `pitsa` (spec 1305 s, faults 245 s). The
-four planted faults are caught: `tests/faults/b0_route_on_top.patch` (the B0
-route load tied to TOP) by dnl_systematic, 1.69 to 1.70 LSB,
-`tests/faults/floating_ca_finger.patch` (the metal part of Ca left unconnected in
-the layout script) by ca_step, 0.32 to 0.38 LSB,
-`tests/faults/swapped_bottom_plates.patch` by eight_inputs_typical, 109 LSB, and
-`tests/faults/stale_dout_lsb.patch` (DOUT loaded before its last decision) by
-logic_bench, 257 failures.
+On a clean clone of 4e58885 it took 35.8 minutes on 8 cores and about 191 CPU
+minutes, on a machine slower than the one of the earlier records (one `adc_dc`
+run took 367 to 407 s against 238 to 247 s there). `bootstrap`, `cdac`, `preamp`
+and `strongarm` ended SIGNOFF PASS. `pitsa` held all 46 rows (spec 1741 s) and
+caught four of its five planted faults; the fifth, `swapped_bottom_plates`, was
+missed because the post of `adc_dc` gave no figure on the faulted converter,
+which the next commit mends (design notes, "Benches"). CPU seconds of each bench
+in that run, one thread a run, read from the start and end times of the run
+folders:
 
-In that run, one run on one thread took 238 to 247 s for `adc_dc`, 527 to 541 s
-for `adc_supply`, 710 s for `adc_power` (the controller on the kit's cells, about
-1.1 CPU seconds a simulated ns), 171 s for the `flow` bench (the stock flow on one
-thread and its timing) and 37 s for the `model` bench, read from the start and end
-times of the run folders' logs. The `adc_supply` runs, which the sign-off starts
-after the `adc_dc` runs, set the length of the whole run.
+| bench | runs | CPU seconds | each run |
+|---|---|---|---|
+| `adc_supply` | 8 | 5831 | 646 to 764 |
+| `adc_dc` | 8 | 3062 | 367 to 407 |
+| `adc_power` | 1 | 892 | |
+| `adc_powerup` | 3 | 450 | 148 to 153 |
+| `flow` | 1 | 366 | |
+| `bootstrap` | 9 | 327 | 29 to 49 |
+| `model` | 3 | 319 | 100 to 110 |
+| `comparator` | 9 | 173 | 17 to 22 |
+| `driver` | 3 | 25 | 8 to 9 |
+| `cdac_ac` | 9 | 19 | 2 to 3 |
+| `logic` | 1 | 1 | |
+
+The sign-off starts the runs in the order of the rows that read them, not in the
+order of the `[[bench]]` entries: in that run `model`, `cdac_ac` and `adc_dc`
+started first, `adc_supply` at 367 s, and its five mismatch seeds, which an own row
+reads, from 544 to 1093 s. With 191 CPU minutes on 8 cores the run cannot be much
+shorter than 24 minutes whatever the order, so the CPU time is what must come
+down. The design notes ("Run time and solver tolerance") keep what each change of
+the benches saved. The 20 minutes and 110 CPU minutes aimed at are not reached.
 
 ## Files
 
@@ -242,11 +274,11 @@ after the `adc_dc` runs, set the length of the whole run.
 | `blocks/` | one SPICE subcircuit a block, the levels above and the Ca sizing |
 | `benches/` | ngspice decks, `converter.inc` (clock, controller and core), `residue.inc`, `endpoint.py` |
 | `model/` | the converter model and its command bench |
-| `rtl/` | controller and its d_cosim wrapper |
+| `rtl/` | controller, its d_cosim wrapper and the clock-gate cell's simulation model |
 | `tb/` | the controller's self-checking testbench, reset test and their bench script |
 | `flow/` | the controller's flow configuration, SDC and scripts, and its generated netlist on kit cells |
-| `layout/` | the array's layout script and the own rule script |
+| `layout/` | one layout script a drawn block and the own rule script |
 | `scripts/` | tables of the crossing and mismatch runs, the datasheet's plots |
-| `signoff/` | configurations, the copied limits, the crossing and mismatch configurations, the pending list |
+| `signoff/` | configurations, the copied limits, the corners of the block configurations, the crossing and mismatch configurations, the pending list |
 | `tests/` | tests of the measurements and scripts, their cases, the planted faults |
 | `doc/` | datasheet and its plots, design review table, design notes, crossing and mismatch records |

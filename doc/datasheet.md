@@ -11,10 +11,12 @@ StrongARM latch makes the ten decisions. The SAR controller is synthesized logic
 on the kit's standard cells.
 
 Unless a table says otherwise, the figures below come from the whole sign-off
-run of `.ci/run` on a clean clone of commit 12127c2 (`signoff run
-signoff/pitsa.toml`, which ended SIGNOFF PASS), and each names its source: the
-Python model with parameters simulated at the same corner on the extracted array,
-the transistor schematic with the extracted DAC array, or the routed controller.
+run of `.ci/run` on a clean clone of commit 4e58885 (`signoff run
+signoff/pitsa.toml`, which ended SIGNOFF PASS), and each names its source. Every
+converter bench and the model simulate the sampling switches, the preamp, the
+latch and the DAC arrays from their extracted layouts, and the drivers, the XL
+resets and the decoupling from their schematics; the tables say "drawn blocks" for
+that. The model takes its parameters from the same netlists at the same corner.
 
 ## Pins
 
@@ -63,88 +65,117 @@ the CMP_CLK rise and leaves 15 ns of the low half to the DAC.
 
 The code rises with VINP - VINN. Accuracy is taken against the endpoint line
 through the codes of the outer inputs, and offset and gain error are given apart,
-untrimmed. The gain error is set by the top-plate parasitic C_pM against the DAC
-capacitance, because the DAC steps divide over C_dac + C_pM while the input is
-held on TOP alone.
+untrimmed. The gain error is set by the charge held on TOP against the DAC
+capacitance: the DAC steps divide over C_dac and everything else on TOP, while the
+input is sampled on TOP alone.
 
 | corner | offset, adc_dc | gain error, adc_dc | offset, model | gain error, model |
 |---|---|---|---|---|
-| tt | 0.00 LSB | +2.83% | -0.001 LSB | +3.13% |
-| slow_cold | 0.00 LSB | +2.60% | -0.005 LSB | +2.98% |
-| fast_hot | 0.00 LSB | +3.06% | +0.003 LSB | +3.33% |
+| tt | 0.00 LSB | +2.83% | +0.001 LSB | +2.80% |
+| slow_cold | 0.00 LSB | +2.60% | +0.002 LSB | +2.57% |
+| fast_hot | 0.00 LSB | +3.06% | -0.002 LSB | +3.07% |
 
 `adc_dc` converts eight inputs from -0.85 to +0.85 V on the transistors with the
-extracted array, and takes offset and gain error from the endpoint line through
-its outer codes. The model takes them from the line through its first and last
-code transitions. The model assumes a sampling gain of 1, that is TOP holds the
-input exactly at hold entry with the pedestal common to both sides, and its
-capacitances are small-signal values with the comparator inputs at balance. Its
-gain error is 0.27 to 0.38% above that of `adc_dc`. Part of the gap is the
-preamp's Miller capacitance, which holds only near balance: a ramp of the
-comparator inputs in antiphase over +-0.425 V a side at tt (a scratch run outside
-CI) gave 23.9 fF of average input capacitance against 27.1 fF at balance, which
-accounts for 0.13% of the 0.31% at tt. The rest of the gap was not traced.
+drawn blocks extracted, takes offset and gain error from the endpoint line through
+its outer codes, and places each input within its code from its last two
+comparator residues. The model takes offset and gain error from the line through
+its first and last code transitions. It solves the held TOP charge with the
+capacitance of everything on each TOP against the TOP difference, from a sweep of
+-1 to +1 V at the same corner, so the preamp's input charge, which falls away from
+balance, bends its transfer as it bends the converter's.
+
+The INL at the eight inputs, against the line through the outer two, in LSB:
+
+| input (V) | tt, adc_dc | tt, model | slow_cold, adc_dc | slow_cold, model | fast_hot, adc_dc | fast_hot, model |
+|---|---|---|---|---|---|---|
+| -0.850 | 0 | 0 | 0 | 0 | 0 | 0 |
+| -0.607 | -0.115 | -0.133 | -0.014 | -0.019 | -0.236 | -0.226 |
+| -0.364 | -0.224 | -0.207 | -0.034 | -0.054 | -0.251 | -0.237 |
+| -0.121 | -0.205 | -0.189 | -0.225 | -0.218 | -0.165 | -0.149 |
+| +0.121 | +0.204 | +0.162 | +0.181 | +0.172 | +0.174 | +0.133 |
+| +0.364 | +0.178 | +0.180 | +0.032 | +0.038 | +0.254 | +0.233 |
+| +0.607 | +0.116 | +0.117 | +0.016 | +0.019 | +0.235 | +0.229 |
+| +0.850 | 0 | 0 | 0 | 0 | 0 | 0 |
+
+The two agree within 0.042 LSB at every input and corner. The largest part of the
+shape is a rise of about 0.4 LSB between the two middle inputs, where the held
+TOP difference passes through balance. The benches share no results, so no row
+compares them. The own row eight_input_inl holds the converter's figure to at most
+0.5 LSB.
 
 ## Specification rows
 
 The limits are the specification's. Rows marked own are the project's additions.
 The figure is the worst over the corners, or over the five mismatch seeds at tt
-where the row says so. The model's rows take their parameters from the extracted
-array simulated at the same corner.
+where the row says so. "Drawn blocks" means the switches, the preamp, the latch
+and the arrays from their extraction and the rest from the schematics. The model's
+rows take their parameters from the same netlists simulated at the same corner.
 
 | row | limit | figure | where | source | bench |
 |---|---|---|---|---|---|
-| dnl_systematic | at most 0.5 LSB | 0.058 LSB | fast_hot | model, extracted array | `model` |
-| inl_systematic | at most 1 LSB | 0.053 LSB | fast_hot | model, extracted array | `model` |
-| dnl_mismatch_3sigma | at most 1 LSB | 0.442 LSB | tt, 500 arrays | model, extracted array | `model` |
-| model_agreement | at most 0.15 LSB | 0.0030 LSB | fast_hot | model against transistor bit weights, extracted array | `model` |
-| sndr_nyquist (stretch) | at least 58 dB | 60.8 dB | tt | model, extracted array, noise an estimate | `model` |
-| cpm_ratio | at most 0.08 | 0.0297 | fast_hot | schematic, extracted DAC | `cdac_ac` |
-| eight_inputs_typical | at most 2 LSB | 0.57 LSB | tt | schematic, extracted DAC | `adc_dc` |
-| eight_inputs | at most 4 LSB | 0.71 LSB | slow_cold | schematic, extracted DAC | `adc_dc` |
-| eight_inputs_mismatch | at most 4 LSB | 0.71 LSB | tt, 5 seeds | schematic, extracted DAC | `adc_dc` |
-| supply_square_wave | at most 1 LSB | 0 LSB | every corner | schematic, extracted DAC | `adc_supply` |
-| startup | at most 1 LSB | 0 LSB | every corner | schematic, extracted DAC | `adc_powerup` |
-| power | at most 400 uW | 135.4 uW | tt | schematic, extracted DAC, routed controller on kit cells | `adc_power` |
+| dnl_systematic | at most 0.5 LSB | 0.060 LSB | fast_hot | model, drawn blocks | `model` |
+| inl_systematic | at most 1 LSB | 0.312 LSB | fast_hot | model, drawn blocks | `model` |
+| dnl_mismatch_3sigma | at most 1 LSB | 0.441 LSB | tt, 500 arrays | model, drawn blocks | `model` |
+| model_agreement | at most 0.15 LSB | 0.0030 LSB | fast_hot | model against transistor bit weights, drawn blocks | `model` |
+| sndr_nyquist (stretch) | at least 58 dB | 60.3 dB | tt | model, drawn blocks, noise an estimate | `model` |
+| cpm_ratio | at most 0.08 | 0.0300 | fast_hot | drawn blocks | `cdac_ac` |
+| eight_inputs_typical | at most 2 LSB | 0.71 LSB | tt | drawn blocks | `adc_dc` |
+| eight_inputs | at most 4 LSB | 0.71 LSB | tt, slow_cold | drawn blocks | `adc_dc` |
+| eight_inputs_mismatch | at most 4 LSB | 0.86 LSB | tt, 5 seeds | drawn blocks | `adc_dc` |
+| supply_square_wave | at most 1 LSB | 0 LSB | every corner | drawn blocks | `adc_supply` |
+| startup | at most 1 LSB | 0 LSB | every corner | drawn blocks | `adc_powerup` |
+| power | at most 400 uW | 134.7 uW | tt | drawn blocks, routed controller on kit cells | `adc_power` |
 | logic_bench | 0 failures | 0 | no corner | RTL in Icarus | `logic` |
 | logic_reset | 0 unknown bits | 0 | no corner | RTL in Icarus | `logic` |
-| setup_slack_slow, setup_slack_fast | at least 0 ns | 5.06 ns, 5.39 ns | slow and fast Liberty, 5% derate | routed controller | `flow` |
-| hold_slack_slow, hold_slack_fast | at least 0 ns | 0.184 ns, 0.120 ns | slow and fast Liberty, 5% derate | routed controller | `flow` |
+| setup_slack_slow, setup_slack_fast | at least 0 ns | 5.07 ns, 5.39 ns | slow and fast Liberty, 5% derate | routed controller | `flow` |
+| hold_slack_slow, hold_slack_fast | at least 0 ns | 0.201 ns, 0.120 ns | slow and fast Liberty, 5% derate | routed controller | `flow` |
 | route_violations | 0 | 0 | | routed controller | `flow` |
 | routed_netlist_current (own) | 0 lines | 0 | | routed controller | `flow` |
-| endpoint_codes (own) | at most 40 LSB | 9 LSB | slow_cold | schematic, extracted DAC | `adc_dc` |
-| sampled_differential (own) | at most 0.5 LSB | 0.115 LSB | slow_cold | schematic, extracted DAC | `adc_dc` |
-| supply_square_wave_mismatch (own) | at most 1 LSB | 0 LSB | tt, 5 seeds | schematic, extracted DAC | `adc_supply` |
-| supply_reference (own) | at most 8 LSB | 0 LSB | every corner | schematic, extracted DAC | `adc_supply` |
-| startup_reference (own) | at most 40 LSB | 4.0 LSB | slow_cold | schematic, extracted DAC | `adc_powerup` |
-| power_reference (own) | at most 8 LSB | 2.6 LSB | tt | schematic, extracted DAC, routed controller on kit cells | `adc_power` |
-| ca_step (own) | at most 0.25 LSB | 0.0073 LSB | slow_cold | extracted DAC | `cdac_ac` |
-| cpm_ratio_supply_ends (own) | at most 0.08 | 0.0297 | fast_hot, 1.08 V | schematic, extracted DAC | `cdac_ac` |
-| ron (own) | at most 300 ohm | 208 ohm | slow_cold | schematic, extracted DAC as load | `bootstrap` |
-| ron_flatness (own) | at most 20% | 11.8% | slow_cold | schematic, extracted DAC as load | `bootstrap` |
-| device_voltage (own) | at most 1.5 V | 1.374 V | fast_hot | schematic, extracted DAC as load | `bootstrap` |
-| device_voltage_supply_ends (own) | at most 1.5 V | 1.406 V | slow_cold, 1.32 V | schematic, extracted DAC as load | `bootstrap` |
-| pedestal_difference (own) | at most 1 mV | 0.119 mV | slow_cold | schematic, extracted DAC as load | `bootstrap` |
-| resolve_time (own) | at most 5 ns | 0.69 ns | slow_cold | schematic | `comparator` |
-| preamp_gain_low, preamp_gain_high (own) | 4 to 5 | 4.03 to 4.94 | fast_hot, slow_cold | schematic | `comparator` |
-| preamp_gain_supply_ends (own) | 4 to 5 | 4.03 to 4.94 | 1.08 and 1.32 V | schematic | `comparator` |
-| preamp_input_capacitance (own) | at most 50 fF | 27.4 fF | slow_cold | schematic | `comparator` |
-| comparator_noise (own) | at most 300 uV | 268 uV | fast_hot | schematic, an estimate from .noise | `comparator` |
-| driver_settling (own) | at most 15 ns | 7.47 ns | slow_cold | schematic, extracted DAC as load | `driver` |
-| reference_error (own) | at most 0.25 LSB | 0.0001 LSB | fast_hot | schematic, extracted DAC as load | `driver` |
+| unconstrained_endpoints (own) | 0 | 0 | both Liberty corners | routed controller | `flow` |
+| clock_gate_cells (own) | at least 1 | 1 | | routed controller | `flow` |
+| gating_slack_slow, gating_slack_fast (own) | at least 0 ns | 0.830 ns, 0.308 ns | slow and fast Liberty, 5% derate | routed controller | `flow` |
+| endpoint_codes (own) | at most 40 LSB | 9 LSB | slow_cold | drawn blocks | `adc_dc` |
+| eight_input_inl (own) | at most 0.5 LSB | 0.254 LSB | fast_hot | drawn blocks | `adc_dc` |
+| sampled_differential (own) | at most 0.5 LSB | 0.091 LSB | slow_cold | drawn blocks | `adc_dc` |
+| supply_square_wave_mismatch (own) | at most 1 LSB | 1 LSB | tt, seed 2 of 5 | drawn blocks | `adc_supply` |
+| supply_reference (own) | at most 8 LSB | 0 LSB | every corner | drawn blocks | `adc_supply` |
+| startup_reference (own) | at most 40 LSB | 0.90 LSB | every corner | drawn blocks | `adc_powerup` |
+| power_reference (own) | at most 8 LSB | 2.6 LSB | tt | drawn blocks, routed controller on kit cells | `adc_power` |
+| ca_step (own) | at most 0.25 LSB | 0.0073 LSB | slow_cold | drawn blocks | `cdac_ac` |
+| cpm_ratio_supply_ends (own) | at most 0.08 | 0.0300 | fast_hot, 1.08 V | drawn blocks | `cdac_ac` |
+| ron (own) | at most 300 ohm | 237 ohm | slow_cold | drawn blocks | `bootstrap` |
+| ron_flatness (own) | at most 20% | 12.0% | slow_cold | drawn blocks | `bootstrap` |
+| device_voltage (own) | at most 1.5 V | 1.352 V | fast_hot | drawn blocks | `bootstrap` |
+| device_voltage_supply_ends (own) | at most 1.5 V | 1.383 V | slow_cold, 1.32 V | drawn blocks | `bootstrap` |
+| wake_gate (own) | at most 100 mV | 0.0006 mV | fast_hot, 1.32 V | drawn blocks | `bootstrap` |
+| pedestal_difference (own) | at most 1 mV | 0.106 mV | slow_cold | drawn blocks | `bootstrap` |
+| resolve_time (own) | at most 5 ns | 0.91 ns | slow_cold | drawn blocks | `comparator` |
+| preamp_gain_low, preamp_gain_high (own) | 4 to 5 | 4.016 to 4.882 | fast_hot, slow_cold | drawn blocks | `comparator` |
+| preamp_gain_supply_ends (own) | 4 to 5 | 4.016 to 4.882 | 1.08 and 1.32 V | drawn blocks | `comparator` |
+| preamp_input_capacitance (own) | at most 50 fF | 24.6 fF | slow_cold | drawn blocks | `comparator` |
+| comparator_noise (own) | at most 300 uV | 250 uV | fast_hot | drawn blocks, an estimate from .noise | `comparator` |
+| driver_settling (own) | at most 15 ns | 7.47 ns | slow_cold | driver schematic, drawn array as load | `driver` |
+| reference_error (own) | at most 0.25 LSB | 0.0001 LSB | fast_hot | driver schematic, drawn array as load | `driver` |
+
+At seed 2 of the five, one input of `adc_supply` moved by one code under the
+square wave (worst in phase 2), where its clean conversion had 0.44 LSB of margin
+at its closest decision. That meets the row at its limit. At the three corners
+without mismatch no code moved.
 
 The planted faults of the sign-off are each caught: a B0 route load on TOP
 (`b0_route_on_top`) by dnl_systematic at 1.70 LSB, the metal part of Ca left
 unconnected in the layout script (`floating_ca_finger`) by ca_step at 0.38 LSB,
 the two largest P-side bottom-plate nets swapped (`swapped_bottom_plates`) by
-eight_inputs_typical at 109 LSB, and DOUT loaded before its last decision
-(`stale_dout_lsb`) by logic_bench with 257 failures.
+eight_inputs_typical, DOUT loaded before its last decision (`stale_dout_lsb`) by
+logic_bench with 257 failures, and the generic latch and AND gate on CMP_CLK in
+place of the kit's clock-gate cell (`generic_clock_gate`) by clock_gate_cells at 0.
 
-The model at tt gives C_dac = 2410 fF, C_pM = 78.0 fF (with the comparator
+The model at tt gives C_dac = 2410 fF, C_pM = 77.3 fF (with the comparator
 inputs in antiphase), C_pL = 38.6 fF, Ca = 79.07 fF, Cu = 75.41 fF and
-chi = 1.011. Its noise terms are 57.7 uV rms of kT/C and 225 uV rms of comparator
-noise at the comparator input, the latter an estimate from `.noise` on the preamp,
-because ngspice has no periodic noise analysis.
+chi = 1.011, and 2488 fF held on each TOP at balance. Its noise terms are
+57.7 uV rms of kT/C and 211 uV rms of comparator noise at the comparator input,
+the latter an estimate from `.noise` on the preamp, because ngspice has no
+periodic noise analysis.
 
 ## Power
 
@@ -155,9 +186,15 @@ lead splits the VDD current.
 
 | corner | total | VREF | VDD, analog | VDD, controller | run |
 |---|---|---|---|---|---|
-| tt | 135.4 uW | 64.5 uW | 5.5 uW | 65.3 uW | sign-off run, row `power` |
-| slow_cold | 113.8 uW | 57.6 uW | 4.1 uW | 52.1 uW | `signoff sim signoff/pitsa.toml adc_power --corner slow_cold`, outside CI |
-| fast_hot | 170.0 uW | 73.4 uW | 11.1 uW | 85.5 uW | the same at fast_hot, outside CI |
+| tt | 134.7 uW | 64.2 uW | 5.4 uW | 65.1 uW | sign-off run, row `power` |
+| slow_cold | 113.2 uW | 57.2 uW | 4.3 uW | 51.7 uW | outside CI, see below |
+| fast_hot | 170.1 uW | 73.0 uW | 11.1 uW | 86.0 uW | outside CI, see below |
+
+The slow_cold and fast_hot rows come from the decks that `signoff sim
+signoff/pitsa.toml adc_power --corner slow_cold,fast_hot` wrote on the tree of
+cc80ad8, run by ngspice at reltol 3e-4 as the bench now stands, because the
+sign-off's 20-minute time-out of that tree stopped them. Their sources are the
+drawn blocks and the routed controller on kit cells.
 
 The row is at most 400 uW at tt. VREF carries the preamp (bias and loads), the
 DAC drivers and the boost capacitors of the sampling switches. The analog part
@@ -168,10 +205,14 @@ and the decap's gate current.
 
 ## Linearity
 
-The DNL and INL curves are the model's at each corner, against the endpoint line.
-The largest steps, 0.047 LSB at tt, repeat every 64 codes, with steps of
-0.012 LSB every 32 codes between them. Both come from the weights that the AC runs
-give each bit of the drawn array with its own couplings. The histogram
+The DNL and INL curves are the model's at each corner, against the endpoint line,
+with the INL of each code transition. The largest DNL steps, 0.049 LSB at tt,
+come every 64 codes, and they come from the weights that the AC runs give each
+bit of the drawn array with its own couplings. The S-shaped INL, 0.25 LSB at tt
+and 0.31 LSB at fast_hot, comes from the held TOP charge, which is not linear in
+the TOP difference. A transition that lies late gives a low code for the inputs
+just below it, so the INL of the eight inputs in the table above has the opposite
+sign of this curve at the same codes. The histogram
 is max |DNL| over the 500 mismatch arrays at tt, and the transfer plot is the
 eight inputs of `adc_dc` with their distance from the endpoint line. The plots are
 made by `make plots` (`scripts/plots.py` and `scripts/layout_png.py`) from the
@@ -188,11 +229,22 @@ sign-off run's folder.
 | part | size | source |
 |---|---|---|
 | DAC array, each side | 173.76 x 53.98 um (9380 um^2) | drawn, `layout/cdac_half.py` |
+| sampling switch, each side | 53.70 x 39.54 um (2123 um^2) | drawn, `layout/bootstrap_sw.py` |
+| preamp | 32.34 x 23.13 um (748 um^2) | drawn, `layout/preamp.py` |
+| StrongARM latch | 11.66 x 17.09 um (199 um^2) | drawn, `layout/strongarm.py` |
 | controller | 120 x 120 um die, 6024 um^2 of rows, 4066 um^2 of cells (67.5%) | routed by `flow/run.sh` |
 | MOS decoupling | 8192 um^2 of gate on each supply | schematic, `blocks/decap.sp`, not drawn |
 
-The switches, the XL resets, the drivers and the comparator are not drawn yet, so
-the macro's outline is not fixed. The two arrays and the decoupling take about
-0.035 mm^2 of the estimate.
+The sizes of the drawn blocks are their bounding boxes as `make gds` prints them.
+The XL resets, the drivers and the decoupling are not drawn yet, and the blocks
+are not placed, so the macro's outline is not fixed. The drawn blocks of both
+sides take 0.024 mm^2 (two arrays, two switches, the preamp and the latch), and
+with the decoupling's gate area about 0.040 mm^2.
 
 ![DAC array](plots/cdac_half.png)
+
+![sampling switch](plots/bootstrap_sw.png)
+
+![preamp](plots/preamp.png)
+
+![StrongARM latch](plots/strongarm.png)

@@ -364,6 +364,16 @@ fix that is in the design now.
   the runs took 14.3, 14.6 and 14.2 minutes at tt, slow_cold and fast_hot, with
   134.65 uW at tt against 134.94 uW at 1e-4 and the same reference code. The
   bench now runs at 3e-4 with a 30-minute time-out.
+- **Bench order had no effect on the run order.** The `[[bench]]` entries were
+  put longest first, but the sign-off starts runs in the order of the rows that
+  read them. In the clean-clone CI run on 4e58885, `model`, `cdac_ac` and `adc_dc`
+  started at 0 s, `adc_supply` at 367 s and its five seeds (an own row) from 544
+  to 1093 s, and the rows ended after 1741 s. The row order is that of the
+  specification's limits, which are locked, and at 191 CPU minutes on 8 cores no
+  order would end much before 24 minutes.
+- **`adc_supply` at reltol 3e-4 stopped.** A run at tt (scratch copy, 2a16260)
+  ended with "timestep too small" at 2.80 us, in the tenth conversion. The supply
+  bench stays at 1e-4, and its eight runs are still half of the CPU time of CI.
 - **A longer largest step saved nothing.** `adc_dc` at tt with the largest time
   step at 3 ns in place of 1 ns (a scratch copy, run beside the unchanged bench on
   the same machine) took 310 s against 319 s, with the same eight codes and the
