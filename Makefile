@@ -6,7 +6,7 @@ SHELL := bash
 
 RTL := rtl/sar_ctrl.sv rtl/sg13g2_lgcp_1.sv rtl/sar_cosim.sv
 COSIM := $(BUILD)/rtl/sar_cosim.vvp
-DRAWN := cdac_half bootstrap_sw preamp strongarm
+DRAWN := cdac_half bootstrap_sw preamp strongarm cdac_driver xl_reset decap
 GDS := $(DRAWN:%=$(BUILD)/gds/%.gds)
 
 .PHONY: all rtl gds rules adc_dc crossings mismatch plots test ci clean

@@ -42,9 +42,9 @@ The power bench runs it as its routed netlist on the kit's cell transistors.
 | `bootstrap_sw` | VDD VREF VSS SAMPLE IN TOP CROSS BODY BOTTOM | bootstrapped NMOS switch in an isolated p-well, 385 fF boost capacitor charged from VREF, cross capacitor to the other TOP | `layout/bootstrap_sw.py` |
 | `preamp` | VDD VREF VSS EN INP INN OUTP OUTN | resistively loaded NMOS pair, bias and loads from VREF, gain 4.0 to 4.9 | `layout/preamp.py` |
 | `strongarm` | VDD VSS CLK INP INN Q QB | StrongARM latch with a NAND hold latch | `layout/strongarm.py` |
-| `xl_reset` | VDD VSS VREF SAMPLE XL | transmission gate from XL to its hold rail | schematic |
-| `cdac_driver` | VREF VSS D9..D0 B9..B0 | ten inverters from VREF, sized per weight | schematic |
-| `decap` | VDD VREF VSS | 100 pF PMOS decoupling on each supply | schematic |
+| `xl_reset` | VDD VSS VREF SAMPLE XL | transmission gate from XL to its hold rail | `layout/xl_reset.py` |
+| `cdac_driver` | VREF VSS D9..D0 B9..B0 | ten inverters from VREF, sized per weight | `layout/cdac_driver.py` |
+| `decap` | VDD VREF VSS | 100 pF PMOS decoupling on each supply | `layout/decap.py` |
 
 BODY and BOTTOM are the switch's two isolated p-wells. They are ports so that the
 level above can carry the wells' junctions, which the extraction does not give.
@@ -105,7 +105,7 @@ Each block is drawn by one klayout.db script run with `$PYTHON_EXE`, which write
 top cell. Each has a configuration of its own in `signoff/`, which runs the kit's
 DRC, LVS against the block's schematic, extraction, and one row on the block alone
 at every corner. `layout/check_rules.py` measures rule LU.b and the wide-metal
-spacing rules on all four (`make rules`).
+spacing rules on all seven (`make rules`).
 
 | block | configuration | bounding box | wiring, extracted | LVS | own row | tt | slow_cold | fast_hot |
 |---|---|---|---|---|---|---|---|---|
@@ -113,11 +113,16 @@ spacing rules on all four (`make rules`).
 | `bootstrap_sw` | `signoff/bootstrap.toml` | 53.70 x 39.54 um | 92.3 fF | 24 devices, 9 ports | ron (at most 300 ohm) | 211 ohm | 241 ohm | 206 ohm |
 | `preamp` | `signoff/preamp.toml` | 32.34 x 23.13 um | 51.7 fF | 13 devices, 8 ports | preamp_gain (4 to 5) | 4.479 | 4.882 | 4.016 |
 | `strongarm` | `signoff/strongarm.toml` | 11.66 x 17.09 um | 22.2 fF | 27 devices, 7 ports | latch_resolve_time (at most 5 ns) | 0.71 ns | 1.40 ns | 0.48 ns |
+| `cdac_driver` | `signoff/cdac_driver.toml` | 23.80 x 6.64 um | 17.1 fF | 20 devices, 22 ports | plate_settling (at most 15 ns) | 7.33 ns | 8.72 ns | 6.39 ns |
+| `xl_reset` | `signoff/xl_reset.toml` | 5.56 x 5.18 um | 3.0 fF | 5 devices, 5 ports | xl_settle (at most 70 ns) | 28.8 ns | 41.1 ns | 24.8 ns |
+| `decap` | `signoff/decap.toml` | 179.78 x 135.04 um | 1633 fF | 16 devices, 3 ports | decap_capacitance (at least 90 pF) | 99.2 pF | 97.0 pF | 101.2 pF |
 
 Every block ends SIGNOFF PASS with no DRC violation in the same CI run. Each
 own row is on the block alone from its extraction, with kit capacitors standing
 in for its load: the switch into an array-like load, the preamp into a copy of
-the latch input pair, and the latch fed 1 mV as from the preamp.
+the latch input pair, the latch fed 1 mV as from the preamp, each driver output
+into its array group through a kit inverter, XL on 2.4 pF from 0.5 V away, and
+the decoupling's capacitance at 1 MHz at the operating point.
 
 ![cdac_half layout](doc/plots/cdac_half.png)
 
@@ -150,6 +155,25 @@ interleaved in two pieces each, and the two output capacitors alike.
 cross-coupled nets cross twice, the second crossing turned round, so that each
 net passes over once and under once and RN and RP carry the same wiring within
 2 aF.
+
+![cdac_driver layout](doc/plots/cdac_driver.png)
+
+`layout/cdac_driver.py` draws one cell for a half (bit columns of 4, 2, 1, 1 and 1
+fingers) and places it twice, so the MSB and LSB halves are alike. Each column is
+an NMOS under a PMOS with shared gate fingers, the outputs leave on Metal2 towards
+the array and the inputs towards the controller, and the n-well is on VREF.
+
+![xl_reset layout](doc/plots/xl_reset.png)
+
+`layout/xl_reset.py` draws the SAMPLE_B inverter, the stacked NMOS pair on one
+shared strip and the PMOS as two fingers round one XL drain, so XL carries
+0.48 fF of the block's wiring.
+
+![decap layout](doc/plots/decap.png)
+
+`layout/decap.py` draws each supply's decoupling as a row of eight pmos PCells of
+two 128 x 4 um fingers in its own n-well, with tie columns after every second
+device, supply straps on Metal2 and a substrate ring on VSS.
 
 ## The model
 

@@ -230,16 +230,17 @@ sign-off run's folder.
 |---|---|---|
 | DAC array, each side | 173.76 x 53.98 um (9380 um^2) | drawn, `layout/cdac_half.py` |
 | sampling switch, each side | 53.70 x 39.54 um (2123 um^2) | drawn, `layout/bootstrap_sw.py` |
+| DAC driver, each side | 23.80 x 6.64 um (158 um^2) | drawn, `layout/cdac_driver.py` |
+| XL reset, each side | 5.56 x 5.18 um (29 um^2) | drawn, `layout/xl_reset.py` |
 | preamp | 32.34 x 23.13 um (748 um^2) | drawn, `layout/preamp.py` |
 | StrongARM latch | 11.66 x 17.09 um (199 um^2) | drawn, `layout/strongarm.py` |
+| MOS decoupling, VDD and VREF | 179.78 x 135.04 um (24277 um^2) | drawn, `layout/decap.py` |
 | controller | 120 x 120 um die, 6024 um^2 of rows, 4066 um^2 of cells (67.5%) | routed by `flow/run.sh` |
-| MOS decoupling | 8192 um^2 of gate on each supply | schematic, `blocks/decap.sp`, not drawn |
 
 The sizes of the drawn blocks are their bounding boxes as `make gds` prints them.
-The XL resets, the drivers and the decoupling are not drawn yet, and the blocks
-are not placed, so the macro's outline is not fixed. The drawn blocks of both
-sides take 0.024 mm^2 (two arrays, two switches, the preamp and the latch), and
-with the decoupling's gate area about 0.040 mm^2.
+The blocks are not placed yet, so the macro's outline is not fixed. The drawn
+blocks take 0.049 mm^2 in all, half of it the decoupling, and with the
+controller's die about 0.063 mm^2.
 
 ![DAC array](plots/cdac_half.png)
 
@@ -248,3 +249,9 @@ with the decoupling's gate area about 0.040 mm^2.
 ![preamp](plots/preamp.png)
 
 ![StrongARM latch](plots/strongarm.png)
+
+![DAC driver](plots/cdac_driver.png)
+
+![XL reset](plots/xl_reset.png)
+
+![decoupling](plots/decap.png)

@@ -203,6 +203,36 @@ fix that is in the design now.
 - **Q and QB short at the first latch LVS.** The loop that joins each output line
   to the next column's gate pad also ran for the last NAND column.
 
+## Driver, XL reset and decoupling layout
+
+- **Decoupling drawn as few devices.** Every converter bench simulates the
+  decoupling's extraction, so it should add few devices. Magic extracts each gate
+  finger as a device of its own, so a multi-finger PCell does not cut the count.
+  Each supply is eight pmos PCells of two 128 x 4 um fingers, 16 devices and
+  8192 um^2 of gate, and the schematic repeats the eight instances.
+- **Decoupling DRC.** The first run gave 5033 V1.b1 errors (via arrays larger than
+  3 x 3 on a 0.44 um pitch need 0.29 um spacing; the pitch is now 0.48 um), 8 LU.a
+  errors (n-well ties only at the ends of each 81 um row left the middle devices
+  more than 20 um from a tie; a tie column now follows every second device) and one
+  NBL.c error (the ntap1 PCell draws nBuLay, and the inner ties of the two wells
+  were 3.0 um apart where 3.2 um is needed).
+- **Decoupling bench.** The real part of the supply admittance at 1 MHz is set by
+  the gate conductance (5.7 ohm at tt, 27 ohm at fast_hot on VDD), not by a series
+  resistance, and the model and the capacitance-only extraction carry no channel
+  or wire resistance. The bench reads the capacitance at 1 MHz and leaves the
+  series resistance to the estimate in `blocks/decap.sp`.
+- **XL reset settles in 41 ns at slow_cold, not 47 to 53 ns.** The schematic's
+  comments give each path on its own. With the NMOS pair and the PMOS both on, the
+  bench gives 41.1 ns to 0.2 mV on the schematic and 41.13 ns on the extraction.
+  XL carries 0.48 fF of the block's wiring, 0.24 fF of it to VREF.
+- **XL reset drawn with a shared XL drain.** The PMOS is two fingers round one XL
+  drain (0.38 um^2 of drain area on XL against 0.68 um^2 as one finger), and the
+  stacked NMOS pair shares its middle strip. The schematic follows the layout.
+- **The driver's slowest plate waits for VREF.** In `driver_step` the slowest
+  settling (8.74 ns at slow_cold) is the N side's sampling code, where nine plates
+  rise at once and VREF recovers through 10 ohm into the decoupling. One MSB move
+  alone takes 7.9 to 8.1 ns.
+
 ## Benches
 
 - **Measurement lines judged as figures.** `meas` prints `name = value`, which the
