@@ -146,10 +146,11 @@ def main():
     # PRECISE POSITIONS
     # Residues that do not fit their codes are a converter fault, not a bench
     # fault. The code figures stand, and the rows on the positions get no value.
+    # The message must not read as a bench error, which would void the codes too.
     try:
         places = positions(points, residues)
-    except CodesError as error:
-        print(f"error: no input positions: {error}", file=sys.stderr)
+    except CodesError as reason:
+        print(f"no input positions: {reason}", file=sys.stderr)
         return 0
     inl = position_inl(points, places)
     for index, (place, error) in enumerate(zip(places, inl)):

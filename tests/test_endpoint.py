@@ -140,7 +140,8 @@ class CodesFile(unittest.TestCase):
         self.assertRegex(result.stdout, r"max_error_lsb = 0\.000\d\n")
         self.assertNotIn("position_", result.stdout)
         self.assertNotIn("inl_", result.stdout)
-        self.assertIn("error: no input positions", result.stderr)
+        self.assertIn("no input positions", result.stderr)
+        self.assertNotIn("error", result.stderr.lower())
 
     def test_script_without_residues_prints_no_figure(self):
         with tempfile.TemporaryDirectory() as folder:
