@@ -392,7 +392,10 @@ comparator.
        comparator's offset moves every residue by up to 4.5 steps.
      - Serious
      - The post holds each residue within 1.5 steps of the centre of all eight,
-       which the offset does not move.
+       which the offset does not move. Where the residues do not fit the codes,
+       it prints the code figures and leaves out only the positions, so a broken
+       converter still fails ``eight_inputs_typical``.
      - ``tests/test_endpoint.py`` (a common offset of 3.4 steps passes, one input
-       shifted by 2.5 steps fails) and ``make mismatch`` (``doc/mismatch.md``, 30
-       of 30 seeds placed).
+       shifted by 2.5 steps fails, unfitting residues leave the code figures),
+       ``make mismatch`` (``doc/mismatch.md``, 30 of 30 seeds placed) and the
+       planted fault ``swapped_bottom_plates`` in ``signoff run``.

@@ -55,11 +55,13 @@ elements.
 ## Results
 
 The figures below come from the whole sign-off run of `.ci/run` on a clean clone
-of commit 4e58885 (`signoff run signoff/pitsa.toml`, report in
+of commit CI_COMMIT (`signoff run signoff/pitsa.toml`, report in
 `build/signoff/pitsa/report.json`), which ended SIGNOFF PASS with every row met.
 Every converter bench and the model simulate the switch, the preamp, the latch
 and the DAC array from their extracted layouts, and the drivers, the XL reset and
-the decoupling from their schematics; the table says "drawn blocks" for that.
+the decoupling from their schematics; the table says "drawn blocks" for that. The
+last three are drawn and signed off alone, but their extractions made a CI run
+23% longer, so the converter benches do not take them yet.
 Rows marked own are the project's additions in `signoff/pitsa.toml`.
 `doc/datasheet.md` lists every row with its source.
 

@@ -11,7 +11,7 @@ StrongARM latch makes the ten decisions. The SAR controller is synthesized logic
 on the kit's standard cells.
 
 Unless a table says otherwise, the figures below come from the whole sign-off
-run of `.ci/run` on a clean clone of commit 4e58885 (`signoff run
+run of `.ci/run` on a clean clone of commit CI_COMMIT (`signoff run
 signoff/pitsa.toml`, which ended SIGNOFF PASS), and each names its source. Every
 converter bench and the model simulate the sampling switches, the preamp, the
 latch and the DAC arrays from their extracted layouts, and the drivers, the XL

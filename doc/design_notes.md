@@ -102,6 +102,14 @@ fix that is in the design now.
   latch's RN and RP overshoot to 1.50 V at the precharge edge at fast_hot, under
   the kit's 1.65 V for sg13_lv devices. Nothing else stood out, and nothing was
   changed.
+- **Driver, XL reset and decoupling nodes with every block extracted.** A copy of
+  `adc_dc` on the tree of 5cb8d56 printed the extremes of the driver outputs, XL
+  and SAMPLE_B of both resets over the run at slow_cold and fast_hot. The bottom
+  plates of the 16-unit groups reach 1.081 V at the most and -0.094 V at the
+  least, kicked through the array while other plates switch, and settle back to
+  their rails. XL stays within -0.022 to 1.021 V and SAMPLE_B within -0.046 to
+  1.347 V. No junction comes near forward bias and no device voltage near the
+  kit's limit, so nothing was changed.
 
 ## Comparator
 
@@ -406,6 +414,14 @@ fix that is in the design now.
 - **`adc_supply` at reltol 3e-4 stopped.** A run at tt (scratch copy, 2a16260)
   ended with "timestep too small" at 2.80 us, in the tenth conversion. The supply
   bench stays at 1e-4, and its eight runs are still half of the CPU time of CI.
+- **The last three extractions cost 23% of CI.** With the driver, XL reset and
+  decoupling extracted in every converter bench (clean-clone CI run on 5cb8d56),
+  the rows held, but a CI run took 235 CPU minutes against 191: `adc_dc` 467 to
+  573 s a run against 367 to 407 s, `adc_supply` 904 to 1056 s against 646 to
+  764 s, the model 179 to 199 s against 100 to 110 s. Magic extracts each gate
+  finger as a device, so the drivers carry 36 devices a side against 20 in the
+  schematic and the decoupling 32 against 2. The converter benches take those three
+  from their schematics until the run is cheaper.
 - **A longer largest step saved nothing.** `adc_dc` at tt with the largest time
   step at 3 ns in place of 1 ns (a scratch copy, run beside the unchanged bench on
   the same machine) took 310 s against 319 s, with the same eight codes and the
