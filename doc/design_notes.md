@@ -420,8 +420,9 @@ fix that is in the design now.
   573 s a run against 367 to 407 s, `adc_supply` 904 to 1056 s against 646 to
   764 s, the model 179 to 199 s against 100 to 110 s. Magic extracts each gate
   finger as a device, so the drivers carry 36 devices a side against 20 in the
-  schematic and the decoupling 32 against 2. The converter benches take those three
-  from their schematics until the run is cheaper.
+  schematic and the decoupling 32 against 2 in its earlier schematic (16 in the
+  one that matches the layout). The converter benches take those three from their
+  schematics until the run is cheaper.
 - **A longer largest step saved nothing.** `adc_dc` at tt with the largest time
   step at 3 ns in place of 1 ns (a scratch copy, run beside the unchanged bench on
   the same machine) took 310 s against 319 s, with the same eight codes and the
