@@ -61,7 +61,7 @@ Every converter bench and the model simulate the switch, the preamp, the latch
 and the DAC array from their extracted layouts, and the drivers, the XL reset and
 the decoupling from their schematics; the table says "drawn blocks" for that. The
 last three are drawn and signed off alone, but their extractions made a CI run
-23% longer, so the converter benches do not take them yet.
+32% longer, so the converter benches do not take them yet.
 Rows marked own are the project's additions in `signoff/pitsa.toml`.
 `doc/datasheet.md` lists every row with its source.
 

@@ -414,11 +414,12 @@ fix that is in the design now.
 - **`adc_supply` at reltol 3e-4 stopped.** A run at tt (scratch copy, 2a16260)
   ended with "timestep too small" at 2.80 us, in the tenth conversion. The supply
   bench stays at 1e-4, and its eight runs are still half of the CPU time of CI.
-- **The last three extractions cost 23% of CI.** With the driver, XL reset and
+- **The last three extractions cost 32% of CI.** With the driver, XL reset and
   decoupling extracted in every converter bench (clean-clone CI run on 5cb8d56),
-  the rows held, but a CI run took 235 CPU minutes against 191: `adc_dc` 467 to
-  573 s a run against 367 to 407 s, `adc_supply` 904 to 1056 s against 646 to
-  764 s, the model 179 to 199 s against 100 to 110 s. Magic extracts each gate
+  the rows held, but a CI run took 253 CPU minutes against 191: `adc_dc` 467 to
+  573 s a run against 367 to 407 s, `adc_supply` 904 to 1080 s against 646 to
+  764 s, the model 179 to 199 s against 100 to 110 s (its last 15 minutes shared
+  the machine with the next CI run). Magic extracts each gate
   finger as a device, so the drivers carry 36 devices a side against 20 in the
   schematic and the decoupling 32 against 2 in its earlier schematic (16 in the
   one that matches the layout). The converter benches take those three from their
