@@ -55,7 +55,7 @@ elements.
 ## Results
 
 The figures below come from the whole sign-off run of `.ci/run` on a clean clone
-of commit CI_COMMIT (`signoff run signoff/pitsa.toml`, report in
+of commit d4caf80 (`signoff run signoff/pitsa.toml`, report in
 `build/signoff/pitsa/report.json`), which ended SIGNOFF PASS with every row met.
 Every converter bench and the model simulate the switch, the preamp, the latch
 and the DAC array from their extracted layouts, and the drivers, the XL reset and
@@ -67,17 +67,17 @@ Rows marked own are the project's additions in `signoff/pitsa.toml`.
 
 | row | limit | figure | corner | source | run |
 |---|---|---|---|---|---|
-| dnl_systematic | at most 0.5 LSB | 0.060 LSB | fast_hot | model, drawn blocks | `model` |
-| inl_systematic | at most 1 LSB | 0.312 LSB | fast_hot | model, drawn blocks | `model` |
-| dnl_mismatch_3sigma | at most 1 LSB | 0.441 LSB (500 arrays) | tt | model, drawn blocks | `model` |
-| model_agreement | at most 0.15 LSB | 0.0030 LSB | fast_hot | model against transistor bit weights | `model` |
+| dnl_systematic | at most 0.5 LSB | 0.065 LSB | fast_hot | model, drawn blocks | `model` |
+| inl_systematic | at most 1 LSB | 0.315 LSB | fast_hot | model, drawn blocks | `model` |
+| dnl_mismatch_3sigma | at most 1 LSB | 0.442 LSB (500 arrays) | tt | model, drawn blocks | `model` |
+| model_agreement | at most 0.15 LSB | 0.0026 LSB | fast_hot | model against transistor bit weights | `model` |
 | sndr_nyquist (stretch) | at least 58 dB | 60.3 dB | tt | model, noise an estimate | `model` |
 | eight_inputs_typical | at most 2 LSB | 0.71 LSB | tt | drawn blocks | `adc_dc` |
 | eight_inputs | at most 4 LSB | 0.71 LSB (worst) | tt | drawn blocks | `adc_dc` |
 | eight_inputs_mismatch | at most 4 LSB | 0.86 LSB (worst of 5 seeds) | tt | drawn blocks | `adc_dc` |
-| eight_input_inl (own) | at most 0.5 LSB | 0.254 LSB | fast_hot | drawn blocks | `adc_dc` |
+| eight_input_inl (own) | at most 0.5 LSB | 0.256 LSB | fast_hot | drawn blocks | `adc_dc` |
 | endpoint_codes (own) | at most 40 LSB | 9 LSB | slow_cold | drawn blocks | `adc_dc` |
-| sampled_differential (own) | at most 0.5 LSB | 0.091 LSB | slow_cold | drawn blocks | `adc_dc` |
+| sampled_differential (own) | at most 0.5 LSB | 0.090 LSB | slow_cold | drawn blocks | `adc_dc` |
 | supply_square_wave | at most 1 LSB | 0 LSB at every corner | | drawn blocks | `adc_supply` |
 | supply_square_wave_mismatch (own) | at most 1 LSB | 1 LSB at one of 5 seeds, 0 at the others | tt | drawn blocks | `adc_supply` |
 | supply_reference (own) | at most 8 LSB | 0 LSB at every corner | | drawn blocks | `adc_supply` |
@@ -86,11 +86,11 @@ Rows marked own are the project's additions in `signoff/pitsa.toml`.
 | power | at most 400 uW | 134.7 uW | tt | drawn blocks, routed controller on kit cells | `adc_power` |
 | power_reference (own) | at most 8 LSB | 2.6 LSB | tt | the same | `adc_power` |
 | cpm_ratio | at most 0.08 | 0.0300 | fast_hot | drawn blocks | `cdac_ac` |
-| ca_step (own) | at most 0.25 LSB | 0.0073 LSB | slow_cold | drawn blocks | `cdac_ac` |
+| ca_step (own) | at most 0.25 LSB | 0.0085 LSB | fast_hot | drawn blocks | `cdac_ac` |
 | ron (own) | at most 300 ohm | 237 ohm | slow_cold | drawn blocks | `bootstrap` |
 | device_voltage (own) | at most 1.5 V | 1.352 V | fast_hot | drawn blocks | `bootstrap` |
 | wake_gate (own) | at most 100 mV | 0.0006 mV | fast_hot, 1.32 V | drawn blocks | `bootstrap` |
-| pedestal_difference (own) | at most 1 mV | 0.106 mV | slow_cold | drawn blocks | `bootstrap` |
+| pedestal_difference (own) | at most 1 mV | 0.107 mV | slow_cold | drawn blocks | `bootstrap` |
 | resolve_time (own) | at most 5 ns | 0.91 ns | slow_cold | drawn blocks | `comparator` |
 | preamp_gain_low, _high (own) | 4 to 5 | 4.016 to 4.882 | fast_hot, slow_cold | drawn blocks | `comparator` |
 | comparator_noise (own) | at most 300 uV | 250 uV | fast_hot | drawn blocks, an estimate from .noise | `comparator` |
@@ -261,15 +261,15 @@ The `flow` bench fails on a stale copy (row `routed_netlist_current`).
 
 `.ci/run` builds everything, runs `make test` and `make rules`, then `signoff run`
 on each configuration in `signoff/`. It fails on SIGNOFF FAIL or ERROR.
-On a clean clone of 4e58885 it took 35.8 minutes on 8 cores and about 191 CPU
-minutes, on a machine slower than the one of the earlier records (one `adc_dc`
-run took 367 to 407 s against 238 to 247 s there). `bootstrap`, `cdac`, `preamp`
-and `strongarm` ended SIGNOFF PASS. `pitsa` held all 46 rows (spec 1741 s) and
-caught four of its five planted faults; the fifth, `swapped_bottom_plates`, was
-missed because the post of `adc_dc` gave no figure on the faulted converter,
-which the next commit mends (design notes, "Benches"). CPU seconds of each bench
-in that run, one thread a run, read from the start and end times of the run
-folders:
+On a clean clone of d4caf80 every configuration in `signoff/` ended SIGNOFF PASS,
+and `pitsa` held all 46 rows and caught its five planted faults. That run shared
+the machine with another CI run for its first 20 minutes, so its times are not
+given. The CPU seconds below are those of the clean-clone run on 4e58885 (35.8
+minutes on 8 cores, about 191 CPU minutes, with the same benches and netlists but
+the earlier schematics of the decoupling and the XL reset), on a machine slower
+than the one of the earlier records (one `adc_dc` run took 367 to 407 s against
+238 to 247 s there). One thread a run, read from the start and end times of the
+run folders:
 
 | bench | runs | CPU seconds | each run |
 |---|---|---|---|
@@ -286,12 +286,13 @@ folders:
 | `logic` | 1 | 1 | |
 
 The sign-off starts the runs in the order of the rows that read them, not in the
-order of the `[[bench]]` entries: in that run `model`, `cdac_ac` and `adc_dc`
-started first, `adc_supply` at 367 s, and its five mismatch seeds, which an own row
-reads, from 544 to 1093 s. With 191 CPU minutes on 8 cores the run cannot be much
-shorter than 24 minutes whatever the order, so the CPU time is what must come
-down. The design notes ("Run time and solver tolerance") keep what each change of
-the benches saved. The 20 minutes and 110 CPU minutes aimed at are not reached.
+order of the `[[bench]]` entries, and that order is the one of the specification's
+locked limits: `model`, `cdac_ac` and `adc_dc` start first and `adc_supply` after
+them, and its five mismatch seeds, which an own row reads, start last. At 191 CPU
+minutes on 8 cores no order would end the rows much before 24 minutes. The design notes
+("Run time and solver tolerance") keep what each change of the benches saved. The
+20 minutes and 110 CPU minutes aimed at are not reached: `adc_supply` alone takes
+half of the CPU time, and a looser tolerance stopped it.
 
 ## Files
 

@@ -11,7 +11,7 @@ StrongARM latch makes the ten decisions. The SAR controller is synthesized logic
 on the kit's standard cells.
 
 Unless a table says otherwise, the figures below come from the whole sign-off
-run of `.ci/run` on a clean clone of commit CI_COMMIT (`signoff run
+run of `.ci/run` on a clean clone of commit d4caf80 (`signoff run
 signoff/pitsa.toml`, which ended SIGNOFF PASS), and each names its source. Every
 converter bench and the model simulate the sampling switches, the preamp, the
 latch and the DAC arrays from their extracted layouts, and the drivers, the XL
@@ -71,9 +71,9 @@ input is sampled on TOP alone.
 
 | corner | offset, adc_dc | gain error, adc_dc | offset, model | gain error, model |
 |---|---|---|---|---|
-| tt | 0.00 LSB | +2.83% | +0.001 LSB | +2.80% |
-| slow_cold | 0.00 LSB | +2.60% | +0.002 LSB | +2.57% |
-| fast_hot | 0.00 LSB | +3.06% | -0.002 LSB | +3.07% |
+| tt | 0.00 LSB | +2.83% | +0.003 LSB | +2.80% |
+| slow_cold | 0.00 LSB | +2.60% | +0.004 LSB | +2.57% |
+| fast_hot | 0.00 LSB | +3.06% | +0.000 LSB | +3.07% |
 
 `adc_dc` converts eight inputs from -0.85 to +0.85 V on the transistors with the
 drawn blocks extracted, takes offset and gain error from the endpoint line through
@@ -89,15 +89,15 @@ The INL at the eight inputs, against the line through the outer two, in LSB:
 | input (V) | tt, adc_dc | tt, model | slow_cold, adc_dc | slow_cold, model | fast_hot, adc_dc | fast_hot, model |
 |---|---|---|---|---|---|---|
 | -0.850 | 0 | 0 | 0 | 0 | 0 | 0 |
-| -0.607 | -0.115 | -0.133 | -0.014 | -0.019 | -0.236 | -0.226 |
-| -0.364 | -0.224 | -0.207 | -0.034 | -0.054 | -0.251 | -0.237 |
-| -0.121 | -0.205 | -0.189 | -0.225 | -0.218 | -0.165 | -0.149 |
-| +0.121 | +0.204 | +0.162 | +0.181 | +0.172 | +0.174 | +0.133 |
-| +0.364 | +0.178 | +0.180 | +0.032 | +0.038 | +0.254 | +0.233 |
-| +0.607 | +0.116 | +0.117 | +0.016 | +0.019 | +0.235 | +0.229 |
+| -0.607 | -0.114 | -0.134 | -0.014 | -0.018 | -0.236 | -0.227 |
+| -0.364 | -0.227 | -0.209 | -0.033 | -0.054 | -0.253 | -0.238 |
+| -0.121 | -0.207 | -0.191 | -0.228 | -0.220 | -0.167 | -0.151 |
+| +0.121 | +0.207 | +0.161 | +0.179 | +0.170 | +0.176 | +0.133 |
+| +0.364 | +0.177 | +0.179 | +0.030 | +0.037 | +0.256 | +0.233 |
+| +0.607 | +0.116 | +0.117 | +0.015 | +0.018 | +0.236 | +0.230 |
 | +0.850 | 0 | 0 | 0 | 0 | 0 | 0 |
 
-The two agree within 0.042 LSB at every input and corner. The largest part of the
+The two agree within 0.046 LSB at every input and corner. The largest part of the
 shape is a rise of about 0.4 LSB between the two middle inputs, where the held
 TOP difference passes through balance. The benches share no results, so no row
 compares them. The own row eight_input_inl holds the converter's figure to at most
@@ -113,10 +113,10 @@ rows take their parameters from the same netlists simulated at the same corner.
 
 | row | limit | figure | where | source | bench |
 |---|---|---|---|---|---|
-| dnl_systematic | at most 0.5 LSB | 0.060 LSB | fast_hot | model, drawn blocks | `model` |
-| inl_systematic | at most 1 LSB | 0.312 LSB | fast_hot | model, drawn blocks | `model` |
-| dnl_mismatch_3sigma | at most 1 LSB | 0.441 LSB | tt, 500 arrays | model, drawn blocks | `model` |
-| model_agreement | at most 0.15 LSB | 0.0030 LSB | fast_hot | model against transistor bit weights, drawn blocks | `model` |
+| dnl_systematic | at most 0.5 LSB | 0.065 LSB | fast_hot | model, drawn blocks | `model` |
+| inl_systematic | at most 1 LSB | 0.315 LSB | fast_hot | model, drawn blocks | `model` |
+| dnl_mismatch_3sigma | at most 1 LSB | 0.442 LSB | tt, 500 arrays | model, drawn blocks | `model` |
+| model_agreement | at most 0.15 LSB | 0.0026 LSB | fast_hot | model against transistor bit weights, drawn blocks | `model` |
 | sndr_nyquist (stretch) | at least 58 dB | 60.3 dB | tt | model, drawn blocks, noise an estimate | `model` |
 | cpm_ratio | at most 0.08 | 0.0300 | fast_hot | drawn blocks | `cdac_ac` |
 | eight_inputs_typical | at most 2 LSB | 0.71 LSB | tt | drawn blocks | `adc_dc` |
@@ -135,20 +135,20 @@ rows take their parameters from the same netlists simulated at the same corner.
 | clock_gate_cells (own) | at least 1 | 1 | | routed controller | `flow` |
 | gating_slack_slow, gating_slack_fast (own) | at least 0 ns | 0.830 ns, 0.308 ns | slow and fast Liberty, 5% derate | routed controller | `flow` |
 | endpoint_codes (own) | at most 40 LSB | 9 LSB | slow_cold | drawn blocks | `adc_dc` |
-| eight_input_inl (own) | at most 0.5 LSB | 0.254 LSB | fast_hot | drawn blocks | `adc_dc` |
-| sampled_differential (own) | at most 0.5 LSB | 0.091 LSB | slow_cold | drawn blocks | `adc_dc` |
+| eight_input_inl (own) | at most 0.5 LSB | 0.256 LSB | fast_hot | drawn blocks | `adc_dc` |
+| sampled_differential (own) | at most 0.5 LSB | 0.090 LSB | slow_cold | drawn blocks | `adc_dc` |
 | supply_square_wave_mismatch (own) | at most 1 LSB | 1 LSB | tt, seed 2 of 5 | drawn blocks | `adc_supply` |
 | supply_reference (own) | at most 8 LSB | 0 LSB | every corner | drawn blocks | `adc_supply` |
 | startup_reference (own) | at most 40 LSB | 0.90 LSB | every corner | drawn blocks | `adc_powerup` |
 | power_reference (own) | at most 8 LSB | 2.6 LSB | tt | drawn blocks, routed controller on kit cells | `adc_power` |
-| ca_step (own) | at most 0.25 LSB | 0.0073 LSB | slow_cold | drawn blocks | `cdac_ac` |
+| ca_step (own) | at most 0.25 LSB | 0.0085 LSB | fast_hot | drawn blocks | `cdac_ac` |
 | cpm_ratio_supply_ends (own) | at most 0.08 | 0.0300 | fast_hot, 1.08 V | drawn blocks | `cdac_ac` |
 | ron (own) | at most 300 ohm | 237 ohm | slow_cold | drawn blocks | `bootstrap` |
 | ron_flatness (own) | at most 20% | 12.0% | slow_cold | drawn blocks | `bootstrap` |
 | device_voltage (own) | at most 1.5 V | 1.352 V | fast_hot | drawn blocks | `bootstrap` |
-| device_voltage_supply_ends (own) | at most 1.5 V | 1.383 V | slow_cold, 1.32 V | drawn blocks | `bootstrap` |
+| device_voltage_supply_ends (own) | at most 1.5 V | 1.382 V | slow_cold, 1.32 V | drawn blocks | `bootstrap` |
 | wake_gate (own) | at most 100 mV | 0.0006 mV | fast_hot, 1.32 V | drawn blocks | `bootstrap` |
-| pedestal_difference (own) | at most 1 mV | 0.106 mV | slow_cold | drawn blocks | `bootstrap` |
+| pedestal_difference (own) | at most 1 mV | 0.107 mV | slow_cold | drawn blocks | `bootstrap` |
 | resolve_time (own) | at most 5 ns | 0.91 ns | slow_cold | drawn blocks | `comparator` |
 | preamp_gain_low, preamp_gain_high (own) | 4 to 5 | 4.016 to 4.882 | fast_hot, slow_cold | drawn blocks | `comparator` |
 | preamp_gain_supply_ends (own) | 4 to 5 | 4.016 to 4.882 | 1.08 and 1.32 V | drawn blocks | `comparator` |
@@ -166,12 +166,12 @@ The planted faults of the sign-off are each caught: a B0 route load on TOP
 (`b0_route_on_top`) by dnl_systematic at 1.70 LSB, the metal part of Ca left
 unconnected in the layout script (`floating_ca_finger`) by ca_step at 0.38 LSB,
 the two largest P-side bottom-plate nets swapped (`swapped_bottom_plates`) by
-eight_inputs_typical, DOUT loaded before its last decision (`stale_dout_lsb`) by
+eight_inputs_typical at 110 LSB, DOUT loaded before its last decision (`stale_dout_lsb`) by
 logic_bench with 257 failures, and the generic latch and AND gate on CMP_CLK in
 place of the kit's clock-gate cell (`generic_clock_gate`) by clock_gate_cells at 0.
 
 The model at tt gives C_dac = 2410 fF, C_pM = 77.3 fF (with the comparator
-inputs in antiphase), C_pL = 38.6 fF, Ca = 79.07 fF, Cu = 75.41 fF and
+inputs in antiphase), C_pL = 38.3 fF, Ca = 79.07 fF, Cu = 75.41 fF and
 chi = 1.011, and 2488 fF held on each TOP at balance. Its noise terms are
 57.7 uV rms of kT/C and 211 uV rms of comparator noise at the comparator input,
 the latter an estimate from `.noise` on the preamp, because ngspice has no
@@ -186,7 +186,7 @@ lead splits the VDD current.
 
 | corner | total | VREF | VDD, analog | VDD, controller | run |
 |---|---|---|---|---|---|
-| tt | 134.7 uW | 64.2 uW | 5.4 uW | 65.1 uW | sign-off run, row `power` |
+| tt | 134.7 uW | 64.2 uW | 5.5 uW | 65.1 uW | sign-off run, row `power` |
 | slow_cold | 113.2 uW | 57.2 uW | 4.3 uW | 51.7 uW | outside CI, see below |
 | fast_hot | 170.1 uW | 73.0 uW | 11.1 uW | 86.0 uW | outside CI, see below |
 
@@ -206,10 +206,10 @@ and the decap's gate current.
 ## Linearity
 
 The DNL and INL curves are the model's at each corner, against the endpoint line,
-with the INL of each code transition. The largest DNL steps, 0.049 LSB at tt,
+with the INL of each code transition. The largest DNL steps, 0.053 LSB at tt,
 come every 64 codes, and they come from the weights that the AC runs give each
 bit of the drawn array with its own couplings. The S-shaped INL, 0.25 LSB at tt
-and 0.31 LSB at fast_hot, comes from the held TOP charge, which is not linear in
+and 0.32 LSB at fast_hot, comes from the held TOP charge, which is not linear in
 the TOP difference. A transition that lies late gives a low code for the inputs
 just below it, so the INL of the eight inputs in the table above has the opposite
 sign of this curve at the same codes. The histogram
