@@ -164,7 +164,7 @@ without mismatch no code moved.
 
 The planted faults of the sign-off are each caught: a B0 route load on TOP
 (`b0_route_on_top`) by dnl_systematic at 1.70 LSB, the metal part of Ca left
-unconnected in the layout script (`floating_ca_finger`) by ca_step at 0.38 LSB,
+unconnected in the layout script (`floating_ca_finger`) by ca_step at 0.37 LSB,
 the two largest P-side bottom-plate nets swapped (`swapped_bottom_plates`) by
 eight_inputs_typical at 110 LSB, DOUT loaded before its last decision (`stale_dout_lsb`) by
 logic_bench with 257 failures, and the generic latch and AND gate on CMP_CLK in
