@@ -112,7 +112,7 @@ spacing rules on all seven (`make rules`).
 | block | configuration | bounding box | wiring, extracted | LVS | own row | tt | slow_cold | fast_hot |
 |---|---|---|---|---|---|---|---|---|
 | `cdac_half` | `signoff/cdac.toml` | 173.76 x 53.98 um | 468.5 fF | 64 devices, 13 ports | cpm_ratio | 0.0077 | 0.0071 | 0.0084 |
-| `bootstrap_sw` | `signoff/bootstrap.toml` | 53.70 x 39.54 um | 92.3 fF | 24 devices, 9 ports | ron (at most 300 ohm) | 211 ohm | 241 ohm | 206 ohm |
+| `bootstrap_sw` | `signoff/bootstrap.toml` | 53.70 x 39.54 um | 92.3 fF | 24 devices, 9 ports | ron (at most 300 ohm) | 211 ohm | 240 ohm | 205 ohm |
 | `preamp` | `signoff/preamp.toml` | 32.34 x 23.13 um | 51.7 fF | 13 devices, 8 ports | preamp_gain (4 to 5) | 4.479 | 4.882 | 4.016 |
 | `strongarm` | `signoff/strongarm.toml` | 11.66 x 17.09 um | 22.2 fF | 27 devices, 7 ports | latch_resolve_time (at most 5 ns) | 0.71 ns | 1.40 ns | 0.48 ns |
 | `cdac_driver` | `signoff/cdac_driver.toml` | 23.80 x 6.64 um | 17.1 fF | 20 devices, 22 ports | plate_settling (at most 15 ns) | 7.33 ns | 8.72 ns | 6.39 ns |
