@@ -40,8 +40,11 @@ summary was typed out. The comparator part ran as it stands.
 - Comparator offset with the extracted preamp and latch: -0.35 mV mean, 4.98 mV
   sigma, mean - 3 sigma -15.27 mV and mean + 3 sigma +14.58 mV, against its 30 mV
   budget (own row `comparator_offset_3sigma` of `signoff/mismatch/mismatch.toml`,
-  met). On the schematics the sigma was 3.81 mV. The cause of the rise has not been
-  traced.
+  met). On the schematics the sigma was 3.81 mV, also over 30 seeds. Two sets of
+  30 draws from one distribution give a sigma ratio of 1.31 or more with p near
+  0.15 (two-sided, counted over 400,000 pairs of 30 normal draws with a fixed
+  seed), so the two runs do not show that the extraction raises the offset. More
+  seeds were not run.
 
 ## Summary as typed out by the script (generated)
 
