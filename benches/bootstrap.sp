@@ -29,18 +29,20 @@ VLEVEL level 0 PWL(0n 0 10n 0.1 352n 0.1 353n 0.25 852n 0.25 853n 0.4 1352n 0.4 
 RLEVEL level inr 300
 VPROBE probe 0 PWL(0n 0 10n 0.3 352n 0.3 353n 0.45 852n 0.45 853n 0.6 1352n 0.6 1353n 0.45 1852n 0.45 1853n 0.6 2352n 0.6 2353n 0.75 2852n 0.75 2853n 0.9 3352n 0.9 3353n 0.175 3852n 0.175 3853n 1.025)
 RPROBE probe topr 1k
-XSWR vdd vrefc vss sample inr topr tops bodyr bottomr bootstrap_sw
+XSWR vdd vrefc vss sample inr topr tops bodyr bottomr boostr bootstrap_sw
 XWELLR bodyr vdd cparasitic c=34f
 XWELLBR bottomr vdd cparasitic c=56f
+XWELLNR boostr vss cparasitic c=10f
 XDACN topr xln vss vrefc vrefc vrefc vrefc bln bln bln bln bln vss cdac_half
 XRSTN vdd vss vrefc sample xln xl_reset
 
 * HOLD SIDE (P)
 VHOLD hold 0 PWL(0n 0 10n 0.6 352n 0.6 353n 1.05 852n 1.05 853n 0.15 1352n 0.15 1353n 0.6 1852n 0.6 1853n 1.05 2352n 1.05 2353n 0.15 2852n 0.15 2853n 0.6 3352n 0.6 3353n 1.025 3852n 1.025 3853n 0.175)
 RHOLD hold ins 300
-XSWS vdd vrefc vss sample ins tops topr bodys bottoms bootstrap_sw
+XSWS vdd vrefc vss sample ins tops topr bodys bottoms boosts bootstrap_sw
 XWELLS bodys vdd cparasitic c=34f
 XWELLBS bottoms vdd cparasitic c=56f
+XWELLNS boosts vss cparasitic c=10f
 XDACP tops xlp bm4 bm30 bm30 bm30 bm30 blp blp blp blp blp vss cdac_half
 XRSTP vdd vss vss sample xlp xl_reset
 
@@ -80,20 +82,21 @@ RSAMPLEW samplew_src samplew_in 50
 XBUFW samplew samplew_in vddw vss sg13g2_buf_4
 VINW inw_src 0 0.6
 RINW inw_src inw 300
-XSWW vddw vrefw vss samplew inw topw topw bodyw bottomw bootstrap_sw  ; its own TOP stands in for the partner at CROSS
+XSWW vddw vrefw vss samplew inw topw topw bodyw bottomw boostw bootstrap_sw  ; its own TOP stands in for the partner at CROSS
 XWELLW bodyw vddw cparasitic c=34f
 XWELLBW bottomw vddw cparasitic c=56f
+XWELLNW boostw vss cparasitic c=10f
 XDACW topw xlw vss vrefw vrefw vrefw vrefw vss vss vss vss vss vss cdac_half
 XRSTW vddw vss vss samplew xlw xl_reset
-.ic v(xsww.ctrl)=0 v(xsww.gate)=0 v(xsww.boost)=0 v(bottomw)=0
+.ic v(xsww.ctrl)=0 v(xsww.gate)=0 v(boostw)=0 v(bottomw)=0
 
 .option method=gear reltol=1e-4
 .save v(vdd) v(vss) v(vrefc) v(sample) v(inr) v(topr) v(probe) v(hold) v(ins) v(tops) v(xln) v(xlp)
-.save v(xswr.sample_b) v(xswr.release) v(xswr.gate) v(xswr.boost) v(bottomr) v(bodyr) v(xswr.ctrl) v(xswr.ctrl_stack)
-.save v(xsws.sample_b) v(xsws.release) v(xsws.gate) v(xsws.boost) v(bottoms) v(bodys) v(xsws.ctrl) v(xsws.ctrl_stack)
+.save v(xswr.sample_b) v(xswr.release) v(xswr.gate) v(boostr) v(bottomr) v(bodyr) v(xswr.ctrl) v(xswr.ctrl_stack)
+.save v(xsws.sample_b) v(xsws.release) v(xsws.gate) v(boosts) v(bottoms) v(bodys) v(xsws.ctrl) v(xsws.ctrl_stack)
 .save v(xrstn.sample_b) v(xrstp.sample_b) v(xrstn.stack) v(xrstp.stack)
 .save v(xswr.gate_stack) v(xsws.gate_stack) v(vrefw) v(inw) v(inw_src) v(topw)
-.save v(xsww.gate) v(bottomw) v(xsww.boost) v(xsww.ctrl)
+.save v(xsww.gate) v(bottomw) v(boostw) v(xsww.ctrl)
 
 .control
 tran 1n 4160n
@@ -184,19 +187,19 @@ foreach node
 + xswr.sample_b sample vss vss  xswr.sample_b sample vdd vdd
 + xswr.release sample vss vss  xswr.release sample vdd vdd
 + topr xswr.gate inr bodyr  bodyr xswr.gate inr bodyr  bodyr xswr.release bottomr bottomr
-+ xswr.boost xswr.gate vrefc xswr.boost  bottomr xswr.release vss vss
++ boostr xswr.gate vrefc boostr  bottomr xswr.release vss vss
 + inr xswr.gate bottomr bodyr  inr sample bottomr vss
-+ xswr.gate xswr.ctrl xswr.boost xswr.boost  xswr.gate xswr.ctrl bottomr bottomr
-+ xswr.ctrl xswr.gate bottomr bottomr  xswr.ctrl xswr.gate xswr.boost xswr.boost
++ xswr.gate xswr.ctrl boostr boostr  xswr.gate xswr.ctrl bottomr bottomr
++ xswr.ctrl xswr.gate bottomr bottomr  xswr.ctrl xswr.gate boostr boostr
 + xswr.ctrl vdd xswr.ctrl_stack bottomr  xswr.ctrl_stack sample bottomr bottomr
 + xswr.gate vdd xswr.gate_stack bottomr  xswr.gate_stack xswr.release bottomr bottomr
 + xsws.sample_b sample vss vss  xsws.sample_b sample vdd vdd
 + xsws.release sample vss vss  xsws.release sample vdd vdd
 + tops xsws.gate ins bodys  bodys xsws.gate ins bodys  bodys xsws.release bottoms bottoms
-+ xsws.boost xsws.gate vrefc xsws.boost  bottoms xsws.release vss vss
++ boosts xsws.gate vrefc boosts  bottoms xsws.release vss vss
 + ins xsws.gate bottoms bodys  ins sample bottoms vss
-+ xsws.gate xsws.ctrl xsws.boost xsws.boost  xsws.gate xsws.ctrl bottoms bottoms
-+ xsws.ctrl xsws.gate bottoms bottoms  xsws.ctrl xsws.gate xsws.boost xsws.boost
++ xsws.gate xsws.ctrl boosts boosts  xsws.gate xsws.ctrl bottoms bottoms
++ xsws.ctrl xsws.gate bottoms bottoms  xsws.ctrl xsws.gate boosts boosts
 + xsws.ctrl vdd xsws.ctrl_stack bottoms  xsws.ctrl_stack sample bottoms bottoms
 + xsws.gate vdd xsws.gate_stack bottoms  xsws.gate_stack xsws.release bottoms bottoms
 + xrstn.sample_b sample vss vss  xrstn.sample_b sample vdd vdd

@@ -68,9 +68,10 @@ XBQ5 qbuf5 q5 vdd 0 sg13g2_buf_1
 
 * SWITCH ALONE
 VSWTOP swtop 0 dc 0.6 ac 1
-XSW6 vdd vref 0 sample in swtop swtop body6 bottom6 bootstrap_sw
+XSW6 vdd vref 0 sample in swtop swtop body6 bottom6 boost6 bootstrap_sw
 XWELL6 body6 vdd cparasitic c=34f
 XWELLB6 bottom6 vdd cparasitic c=56f
+XWELLN6 boost6 0 cparasitic c=10f
 
 * ARRAY ALONE
 VARTOP artop 0 dc 0.6 ac 1
@@ -91,11 +92,11 @@ XUNIT8 unittop unitbot cap_cmim w=7u l=7u
 * The sampling switch holds its off state in a latch that the hold entry sets (CTRL at the
 * boost node, the gate at VSS). Its operating point has a second solution with the gate
 * up, which the solver took at two crossings of the supply and temperature ranges.
-.nodeset v(xside1.xsw.gate)=0 v(xside1.xsw.ctrl)={vref} v(xside1.xsw.boost)={vref}
-.nodeset v(xside2.xsw.gate)=0 v(xside2.xsw.ctrl)={vref} v(xside2.xsw.boost)={vref}
-.nodeset v(xside3.xsw.gate)=0 v(xside3.xsw.ctrl)={vref} v(xside3.xsw.boost)={vref}
-.nodeset v(xside4.xsw.gate)=0 v(xside4.xsw.ctrl)={vref} v(xside4.xsw.boost)={vref}
-.nodeset v(xsw6.gate)=0 v(xsw6.ctrl)={vref} v(xsw6.boost)={vref}
+.nodeset v(xside1.xsw.gate)=0 v(xside1.xsw.ctrl)={vref} v(xside1.boost)={vref}
+.nodeset v(xside2.xsw.gate)=0 v(xside2.xsw.ctrl)={vref} v(xside2.boost)={vref}
+.nodeset v(xside3.xsw.gate)=0 v(xside3.xsw.ctrl)={vref} v(xside3.boost)={vref}
+.nodeset v(xside4.xsw.gate)=0 v(xside4.xsw.ctrl)={vref} v(xside4.boost)={vref}
+.nodeset v(xsw6.gate)=0 v(xsw6.ctrl)={vref} v(boost6)={vref}
 
 .control
 set failed = 0

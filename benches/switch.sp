@@ -31,15 +31,17 @@ RPROBE probe top 1k
 * SWITCH AND LOADS
 * TOP and CROSS each carry a DAC array of about 2.4 pF. CROSS stands for the other
 * side's TOP, held at mid-scale. 1 Gohm gives it a DC path, which the operating point
-* needs, and leaves it floating over the run. The isolated p-wells get the junction
-* capacitance that the converter's netlist carries, because the extraction has none.
-XSW vdd vref vss sample in top cross body bottom bootstrap_sw
+* needs, and leaves it floating over the run. The isolated p-wells and the boost n-well
+* get the junction capacitance that the converter's netlist carries, because the
+* extraction has none.
+XSW vdd vref vss sample in top cross body bottom boost bootstrap_sw
 XCTOP top vss cap_cmim w=40u l=40u
 VCROSS cross_level 0 0.6
 RCROSS cross_level cross 1G
 XCCROSS cross vss cap_cmim w=40u l=40u
 XWELLBODY body vdd cparasitic c=34f
 XWELLBOTTOM bottom vdd cparasitic c=56f
+XWELLBOOST boost vss cparasitic c=10f
 
 .option method=gear reltol=1e-4
 .save v(top) v(in) v(probe) v(sample)

@@ -1,7 +1,8 @@
-.subckt bootstrap_sw VDD VREF VSS SAMPLE IN TOP CROSS BODY BOTTOM
+.subckt bootstrap_sw VDD VREF VSS SAMPLE IN TOP CROSS BODY BOTTOM BOOST
 * CROSS is the other side's TOP. The boost capacitor charges from VREF, so the boost
 * voltage and the stress on every device stay the same over the supply range.
-* BODY and BOTTOM are the two isolated p-wells. They are ports only so that the level
+* BODY and BOTTOM are the two isolated p-wells, and BOOST the boost node, which is also
+* the n-well of XCHARGE, XGATEUP and XCTRLUP. They are ports only so that the level
 * above can carry the well junctions, which the layout extraction does not give.
 
 * SAMPLE_B
@@ -10,10 +11,12 @@ XINVP sample_b SAMPLE VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p p
 
 * RELEASE
 * Delayed copy of SAMPLE_B for the bottom-plate and well pull-downs. It rises through a
-* minimum PMOS into a MIM load, so it reaches 0.4 V 0.43 ns after SAMPLE falls at
-* fast_hot and 1.3 ns at slow_cold (adc_dc), after the gate is below IN + Vth. It falls fast, so the
-* bottom plate is let go at once when sampling starts.
-XRELEASEN release SAMPLE VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; clears the node in 0.1 ns at fast_hot, 0.25 ns at slow_cold
+* minimum PMOS into a MIM load, so it reaches 0.4 V 0.53 ns after SAMPLE falls at
+* fast_hot and 1.6 ns at slow_cold, after the gate is below IN + 0.4 V (0.14 and
+* 0.42 ns). It falls fast, so the bottom plate is let go at once when sampling starts.
+* The times in this file are from adc_dc with the switch extracted, at each of the 16
+* SAMPLE edges of both sides, from SAMPLE at VDD/2.
+XRELEASEN release SAMPLE VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; takes the node below 0.1 VDD in 0.15 ns at fast_hot, 0.33 ns at slow_cold
 XRELEASEP release SAMPLE VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u  ; minimum width sets the slow rise, short so its Miller charge stays small
 XRELEASECAP release VSS cap_cmim w=6.5u l=6.5u  ; about 64 fF of delay load
 
@@ -28,7 +31,7 @@ XBODYOFF body release bottom bottom sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad
 * BOOST CAPACITOR
 * The MIM bottom plate goes on the bottom node, which IN or VSS drives. Its substrate
 * parasitic would otherwise share charge with the gate and cut the boost.
-XCB boost bottom cap_cmim w=16u l=16u  ; about 385 fF, large against the gate-side load, so the drawn switch lifts the gate 0.81 to 0.89 V above IN
+XCB boost bottom cap_cmim w=16u l=16u  ; about 385 fF, large against the gate-side load, so the drawn switch lifts the gate 0.80 to 0.89 V above IN
 * At hold entry the gate dumps its charge onto the bottom node, which floats with the boost
 * node until XBOTTOM turns on. On its parasitics alone it rose 0.38 V above IN at ss,
 * 1.32 V and -20 C, and put 1.48 V on XTOINSTART.
@@ -39,11 +42,11 @@ XCBOT bottom VSS cap_cmim w=3.65u l=3.65u  ; 20 fF, halves that rise; IN charges
 * strong device would drag the bottom plate before XTOIN is off. From VDD the boost
 * node sat 1.32 V above the bottom plate at the top of the supply range, and the CTRL
 * lag at sampling start put 1.53 V on XGATEUP at ss and -20 C.
-XCHARGE boost gate VREF boost sg13_lv_pmos w=0.3u l=0.3u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u  ; still refills 385 fF from 0 V within the first 41.7 ns clock at slow_cold
-XBOTTOM bottom release VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; lowers the bottom plate, boost and gate to 50 mV within 1.8 ns at fast_hot and 4.5 ns at slow_cold (adc_dc)
+XCHARGE boost gate VREF boost sg13_lv_pmos w=0.3u l=0.3u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u  ; still refills 385 fF from 0 V to 95% of VREF 35 ns after VREF is up at slow_cold, within the first 41.7 ns clock
+XBOTTOM bottom release VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; takes the bottom plate below 50 mV 1.9 to 2.8 ns after SAMPLE falls at fast_hot and 4.5 to 7.0 ns at slow_cold, the later the higher IN, and the gate with it within 0.15 ns
 
 * BOOST PATH
-XTOIN IN gate bottom body sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; lifts the bottom plate to IN in about 1 ns, isolated well
+XTOIN IN gate bottom body sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; lifts the bottom plate to within 50 mV of IN in 0.3 to 1.0 ns at fast_hot, 0.6 to 2.2 ns at slow_cold, isolated well
 * The gate draws its charge from the boost capacitor before XTOIN conducts. This device
 * holds the bottom plate up in that gap, which would otherwise dip 0.3 V below VSS.
 XTOINSTART IN SAMPLE bottom VSS sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.27p ad=0.27p ps=2.28u pd=2.28u  ; weak, so that the boost node does not run far above VDD before the gate rises
@@ -52,8 +55,8 @@ XTOINSTART IN SAMPLE bottom VSS sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.27p ad=0.2
 * An inverter between the bottom plate and the boost node, so every device on it sees at
 * most one boost voltage. CTRL low (at the bottom plate) lifts the gate to the boost node,
 * CTRL high (at the boost node) ties the gate to the bottom plate.
-XGATEUP gate ctrl boost boost sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; brings the gate up to the boost node within 1 ns at slow_cold, small to keep CTRL light
-XGATEOFF gate ctrl bottom bottom sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u  ; takes the gate from IN + Vb to IN in 0.1 ns at fast_hot, 0.25 ns at slow_cold
+XGATEUP gate ctrl boost boost sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; brings the gate to 90% of its boost in 0.8 to 1.0 ns at fast_hot, 1.5 to 2.2 ns at slow_cold, small to keep CTRL light
+XGATEOFF gate ctrl bottom bottom sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u  ; takes the gate from IN + Vb to within 50 mV of the bottom plate in 0.18 ns at fast_hot, 0.6 ns at slow_cold
 
 * GATE HOLD-DOWN
 * The CTRL latch alone has a second steady state with the gate up. When VREF comes up

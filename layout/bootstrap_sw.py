@@ -66,11 +66,11 @@ GROUPS = [
         ("XGATECAS", "nmos", 1.0, 0.13, 1, "VDD", ["gate", "gate_stack"]),
         ("XGATEDN", "nmos", 1.0, 0.13, 1, "release", [None, "BOTTOM"]),
     ]),
-    ("nwell", "boost", 1.5, [
-        ("XCTRLUP", "pmos", 0.5, 0.13, 1, "gate", ["ctrl", "boost"]),
+    ("nwell", "BOOST", 1.5, [
+        ("XCTRLUP", "pmos", 0.5, 0.13, 1, "gate", ["ctrl", "BOOST"]),
         ("XGATEUP", "pmos", 0.5, 0.13, 1, "ctrl", [None, "gate"]),
-        ("XCHARGE", "pmos", 0.3, 0.3, 1, "gate", ["boost", "VREF"]),
-        ("ntap", "boost"),
+        ("XCHARGE", "pmos", 0.3, 0.3, 1, "gate", ["BOOST", "VREF"]),
+        ("ntap", "BOOST"),
     ]),
     ("substrate", "VSS", 1.0, [
         ("ptap", "VSS"),
@@ -91,7 +91,7 @@ WIRED_APART = {"TOP"}
 # and the lower one for gates. The gate-side nets take the tracks nearest the
 # row, so that their stubs stay short, and CTRL keeps off SAMPLE, whose fall
 # would work against the kick.
-UPPER = ["ctrl", "gate", "boost", "IN", "BOTTOM", "BODY", "VSS", "VDD", "sample_b", "release", "VREF"]
+UPPER = ["ctrl", "gate", "BOOST", "IN", "BOTTOM", "BODY", "VSS", "VDD", "sample_b", "release", "VREF"]
 LOWER = ["gate", "ctrl", "VDD", "release", "SAMPLE"]
 
 # Nets in both channels meet on Metal4 at one terminal
@@ -101,7 +101,7 @@ LINKS = {"gate": "XGATEOFF", "ctrl": "XCTRLCAS", "release": "XRELEASEN", "VDD": 
 # the side of the top plate's tab
 CAPS = [
     ("XRELEASECAP", 6.5, "release", "VSS", "left"),
-    ("XCB", 16.0, "boost", "BOTTOM", "right"),
+    ("XCB", 16.0, "BOOST", "BOTTOM", "right"),
     ("XKICK", 5.5, "ctrl", "sample_b", "left"),
     ("XCBOT", 3.65, "BOTTOM", "VSS", "right"),
     ("XCROSS", 1.6, "CROSS", "BOTTOM", "right"),
@@ -109,13 +109,13 @@ CAPS = [
 
 # PORTS AND LABELS
 # Supplies and SAMPLE leave on the left, IN and TOP on the right towards the DAC.
-# BODY and BOTTOM carry only the well estimates at the level above, so they are
-# labelled where their tracks end. The inner nets that the converter's benches
+# BODY, BOTTOM and BOOST carry only the well estimates at the level above, so they
+# are labelled where their tracks end. The inner nets that the converter's benches
 # probe are labelled on their tracks, which keeps their names in the extraction.
 PORTS_LEFT = ["VDD", "VREF", "VSS", "SAMPLE"]
-PORTS_INSIDE = ["BODY", "BOTTOM"]
+PORTS_INSIDE = ["BODY", "BOTTOM", "BOOST"]
 PORTS_RIGHT = ["IN"]
-LABELS = ["gate", "ctrl", "boost", "release", "sample_b"]
+LABELS = ["gate", "ctrl", "release", "sample_b"]
 
 
 def um(value):

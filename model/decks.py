@@ -144,12 +144,13 @@ def includes(paths):
     return "\n".join(lines)
 
 
-def switch_nodesets(prefixes):
+def switch_nodesets(sides):
     # The switch holds its off state in a latch set at hold entry. Its operating point
     # has a second solution with the gate up, so the hold state is given as a start.
+    # The boost node is a port of the switch, so it is named at the side's level.
     lines = []
-    for prefix in prefixes:
-        lines.append(f".nodeset v({prefix}.gate)=0 v({prefix}.ctrl)={{vref}} v({prefix}.boost)={{vref}}")
+    for side in sides:
+        lines.append(f".nodeset v({side}.xsw.gate)=0 v({side}.xsw.ctrl)={{vref}} v({side}.boost)={{vref}}")
     return "\n".join(lines)
 
 
@@ -297,7 +298,7 @@ XBQ cmp q vdd 0 sg13g2_buf_1
 
 * STARTING POINT
 .nodeset v(q)=0 v(qb)={{vdd}}
-{switch_nodesets(["xsidep.xsw", "xsiden.xsw"])}
+{switch_nodesets(["xsidep", "xsiden"])}
 
 .control
 {chr(10).join(control)}

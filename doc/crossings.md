@@ -39,22 +39,36 @@ The attempts behind each mend are in `doc/design_notes.md`.
 
 Every row is met at every crossing, on the drawn switch, preamp, latch and array.
 Against the run on their schematics, the drawn switch's Ron at
-slow_cold_fast_passives rose from 218 to 268 ohm, the lowest preamp gain fell from
-4.152 to 4.135 and the slowest decision went from 0.69 to 0.92 ns. The tables below
-are typed out by `scripts/crossings_tables.py` from `build/crossings.log`
+slow_cold_fast_passives rose from 218 to 268 ohm, and to 276 ohm once the boost
+node's n-well junction was carried (review finding R16), the lowest preamp gain fell
+from 4.152 to 4.135 and the slowest decision went from 0.69 to 0.92 ns. The tables
+below are typed out by `scripts/crossings_tables.py` from `build/crossings.log`
 (generated).
+
+The rows read from `bootstrap` (`pedestal_difference`, `ron`, `ron_flatness`,
+`device_voltage`, `device_voltage_supply_ends`, `wake_gate`) and the `bootstrap`
+table are from a later run of that bench alone, with the boost n-well junction in:
+`signoff sim signoff/crossings/crossings.toml bootstrap --corner
+slow_cold_high_supply,fast_hot_low_supply,slow_cold_fast_passives,fast_hot_slow_passives -j 2`,
+its log put through the same script. The other rows and tables are from the last
+whole run. The same command on the tree before the junction gave `ron_max_ohm`
+234.83, 199.67, 267.70 and 190.54 in the order of the table, within 0.1 ohm of the
+last whole run. The switch alone (`switch` of `signoff/bootstrap.toml`, a DAC-sized
+load on TOP and a 130 uA probe) is signed off at the three corners only; run at the
+four crossings from a scratch configuration it gave 252.1, 207.0, 289.4 and
+197.2 ohm with the junction, 241.1, 202.1, 276.1 and 192.8 ohm without.
 
 | row | limit | worst | where | range over the runs | status |
 |---|---|---|---|---|---|
 | cpm_ratio | at most 0.08 | 0.0300397  | slow_cold_fast_passives | 0.027037 to 0.03004 | met |
 | ca_step | at most 0.25 | 0.0105694 LSB | fast_hot_slow_passives | 2.4508e-06 to 0.010569 | met |
 | cpm_ratio_supply_ends | at most 0.08 | 0.0300397  | slow_cold_fast_passives vdd=1.08 | 0.027037 to 0.03004 | met |
-| pedestal_difference | at most 1 | 0.243756 mV | fast_hot_slow_passives | 0.051105 to 0.24376 | met |
-| ron | at most 300 | 267.774 ohm | slow_cold_fast_passives | 190.5 to 267.77 | met |
-| ron_flatness | at most 20 | 13.4325 % | slow_cold_fast_passives | 4.8481 to 13.432 | met |
-| device_voltage | at most 1.5 | 1.3711 V | slow_cold_high_supply | 1.1909 to 1.3711 | met |
-| device_voltage_supply_ends | at most 1.5 | 1.3711 V | slow_cold_high_supply vdd=1.32 | 1.1883 to 1.3711 | met |
-| wake_gate | at most 100 | 0.000585914 mV | fast_hot_slow_passives vdd=1.32 | 1.8709e-06 to 0.00058591 | met |
+| pedestal_difference | at most 1 | 0.259963 mV | fast_hot_slow_passives | 0.052335 to 0.25996 | met |
+| ron | at most 300 | 275.735 ohm | slow_cold_fast_passives | 195.19 to 275.74 | met |
+| ron_flatness | at most 20 | 12.5455 % | slow_cold_fast_passives | 5.1944 to 12.546 | met |
+| device_voltage | at most 1.5 | 1.37077 V | slow_cold_high_supply | 1.1873 to 1.3708 | met |
+| device_voltage_supply_ends | at most 1.5 | 1.37077 V | slow_cold_high_supply vdd=1.32 | 1.1845 to 1.3708 | met |
+| wake_gate | at most 100 | 0.000585897 mV | fast_hot_slow_passives vdd=1.32 | 1.8702e-06 to 0.0005859 | met |
 | resolve_time | at most 5 | 0.9234 ns | slow_cold_fast_passives | 0.4212 to 0.9234 | met |
 | preamp_gain_low | at least 4 | 4.13486  | fast_hot_low_supply | 4.1349 to 4.7273 | met |
 | preamp_gain_high | at most 5 | 4.72728  | slow_cold_high_supply | 4.1349 to 4.7273 | met |
@@ -87,21 +101,21 @@ are typed out by `scripts/crossings_tables.py` from `build/crossings.log`
 
 | figure | slow_cold_high_supply | fast_hot_low_supply | slow_cold_fast_passives | fast_hot_slow_passives |
 |---|---|---|---|---|
-| ron_max_ohm | 234.88 | 199.64 | 267.77 | 190.5 |
-| ron_min_ohm | 211.86 | 189.47 | 236.06 | 181.69 |
-| ron_flatness_pct | 10.868 | 5.3699 | 13.432 | 4.8481 |
-| vterm_max_v | 1.3711 | 1.198 | 1.1909 | 1.3563 |
-| boost_first_v | 0.88811 | 0.86478 | 0.86443 | 0.88183 |
-| boost_last_v | 0.85706 | 0.83134 | 0.82479 | 0.85388 |
-| hold_droop_mv | 0.34341 | 0.35474 | 0.3772 | 0.32506 |
-| xl_error_mv | 0.00057566 | 0.00037539 | 0.00047575 | 0.0004371 |
-| pedestal_low_mv | -2.9356 | -2.891 | -2.5469 | -3.1092 |
-| pedestal_high_mv | -2.8845 | -2.8349 | -2.7558 | -2.8654 |
-| pedestal_diff_mv | 0.051105 | 0.056073 | 0.20884 | 0.24376 |
-| in_dip_mv | 8.5345 | 5.5583 | 2.1926 | 11.736 |
-| hold_charge_fc | 14.926 | 13.64 | 8.7892 | 14.751 |
-| wake_gate_mv | 3.6195e-06 | 0.0005534 | 1.8709e-06 | 0.00058591 |
-| wake_in_ua | 8.0374e-07 | 0.0044577 | 8.0394e-07 | 0.0044578 |
+| ron_max_ohm | 241.9 | 204.74 | 275.74 | 195.19 |
+| ron_min_ohm | 219.95 | 193.52 | 245 | 185.56 |
+| ron_flatness_pct | 9.98 | 5.7976 | 12.546 | 5.1944 |
+| vterm_max_v | 1.3708 | 1.1924 | 1.1873 | 1.354 |
+| boost_first_v | 0.88648 | 0.86406 | 0.86361 | 0.88032 |
+| boost_last_v | 0.8364 | 0.81126 | 0.80506 | 0.83307 |
+| hold_droop_mv | 0.34323 | 0.35413 | 0.37662 | 0.32478 |
+| xl_error_mv | 0.00010296 | 0.00027038 | 7.0807e-05 | 0.00043674 |
+| pedestal_low_mv | -2.9962 | -2.9578 | -2.6108 | -3.1593 |
+| pedestal_high_mv | -2.9438 | -2.8984 | -2.8579 | -2.8993 |
+| pedestal_diff_mv | 0.052335 | 0.05934 | 0.24708 | 0.25996 |
+| in_dip_mv | 9.2225 | 5.7812 | 2.1142 | 12.36 |
+| hold_charge_fc | 15.145 | 13.915 | 8.7573 | 14.954 |
+| wake_gate_mv | 3.6181e-06 | 0.0005534 | 1.8702e-06 | 0.0005859 |
+| wake_in_ua | 8.0349e-07 | 0.0044577 | 8.0378e-07 | 0.0044578 |
 
 ### `comparator`
 
