@@ -9,15 +9,13 @@ XSW VDD VREF VSS SAMPLE IN TOP TOPX body bottom boost bootstrap_sw
 * The isolbox device itself stopped the operating point of the switch bench at tt.
 XWELLBODY body VDD cparasitic c=34f  ; main switch well, 33 um^2 inside a 6.52 x 9.64 um box
 XWELLBOTTOM bottom VDD cparasitic c=56f  ; well of the devices sourced at the bottom plate, 57 um^2, 6.52 x 15.04 um
-* Nor does it give the n-well of XCHARGE, XGATEUP and XCTRLUP, which sits on the boost
-* node, to the substrate. Its value is the kit's model of an n-well to the p-substrate,
-* the outer junction of the isolbox device (ddnwpsub in diodes.lib: area, sidewall and
-* corner terms), at the drawn 5.6 x 2.27 um well (12.7 um^2, 15.7 um of perimeter) and
-* 1.0 V, tt, 27 C. The boost node sits at VREF through the hold and rises to IN + 0.86 V
-* while sampling, where the junction is 9 fF at 1.9 V, so the hold value is the larger.
-* The junction stays reverse biased, so a fixed capacitance is kept here, as for the
-* p-wells, rather than the kit's diode.
-XWELLBOOST boost VSS cparasitic c=10f  ; boost n-well, 10.2 fF at 1.0 V (9.9 fF at -20 C, 10.4 fF at 85 C)
+* Nor does it give the junction of the boost node's n-well (XCHARGE, XGATEUP, XCTRLUP)
+* to the substrate. The kit has no plain n-well diode, so the value is its isolbox
+* device's outer junction (ddnwpsub, NWell to substrate) for the drawn 5.6 x 2.27 um well
+* at 1.0 V and tt, the boost node's level through the hold. It falls to 9 fF at 1.9 V, the
+* top of the tracking swing, and the junction is never forward biased, so a fixed value
+* serves.
+XWELLBOOST boost VSS cparasitic c=10f  ; boost n-well, 12.7 um^2 and 15.7 um of perimeter, 10.2 fF
 
 XRST VDD VSS HOLD SAMPLE XL xl_reset
 XDAC TOP XL B9 B8 B7 B6 B5 B4 B3 B2 B1 B0 VSS cdac_half

@@ -39,16 +39,15 @@ The power bench runs it as its routed netlist on the kit's cell transistors.
 | cell | ports | contents | drawn |
 |---|---|---|---|
 | `cdac_half` | TOP XL BM4..BM0 BL4..BL0 VSS | 63 units of 7 x 7 um, Ca and a dummy ring | `layout/cdac_half.py` |
-| `bootstrap_sw` | VDD VREF VSS SAMPLE IN TOP CROSS BODY BOTTOM BOOST | bootstrapped NMOS switch in an isolated p-well, 385 fF boost capacitor charged from VREF, cross capacitor to the other TOP | `layout/bootstrap_sw.py` |
+| `bootstrap_sw` | VDD VREF VSS SAMPLE IN TOP CROSS BODY BOTTOM | bootstrapped NMOS switch in an isolated p-well, 385 fF boost capacitor charged from VREF, cross capacitor to the other TOP | `layout/bootstrap_sw.py` |
 | `preamp` | VDD VREF VSS EN INP INN OUTP OUTN | resistively loaded NMOS pair, bias and loads from VREF, gain 4.0 to 4.9 | `layout/preamp.py` |
 | `strongarm` | VDD VSS CLK INP INN Q QB | StrongARM latch with a NAND hold latch | `layout/strongarm.py` |
 | `xl_reset` | VDD VSS VREF SAMPLE XL | transmission gate from XL to its hold rail | `layout/xl_reset.py` |
 | `cdac_driver` | VREF VSS D9..D0 B9..B0 | ten inverters from VREF, sized per weight | `layout/cdac_driver.py` |
 | `decap` | VDD VREF VSS | 100 pF PMOS decoupling on each supply | `layout/decap.py` |
 
-BODY and BOTTOM are the switch's two isolated p-wells, and BOOST its boost node, the
-n-well of its PMOS. They are ports so that the level above can carry the wells'
-junctions, which the extraction does not give.
+BODY and BOTTOM are the switch's two isolated p-wells. They are ports so that the
+level above can carry the wells' junctions, which the extraction does not give.
 `blocks/comparator.sp` and `blocks/pitsa_core.sp` are the levels above. The core
 carries the estimated loads of the routes between blocks as kit `cparasitic`
 elements.
@@ -144,9 +143,7 @@ the main, body and boost-path devices in one isolated p-well (BODY), the devices
 sourced at the bottom node in another (BOTTOM), the boost-side PMOS in an n-well on
 the boost node, and the MIM capacitors above, with the boost capacitor's bottom
 plate on the bottom node. The junctions of the two p-wells, 33 and 57 um^2, stand
-in `pitsa_core.sp` as 34 and 56 fF, the kit's isolbox device at 0.6 V, and that of
-the boost n-well, 12.7 um^2, as 10 fF to VSS, the kit's n-well to substrate junction
-at 1.0 V.
+in `pitsa_core.sp` as 34 and 56 fF, the kit's isolbox device at 0.6 V.
 
 ![preamp layout](doc/plots/preamp.png)
 

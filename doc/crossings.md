@@ -46,17 +46,23 @@ below are typed out by `scripts/crossings_tables.py` from `build/crossings.log`
 (generated).
 
 The rows read from `bootstrap` (`pedestal_difference`, `ron`, `ron_flatness`,
-`device_voltage`, `device_voltage_supply_ends`, `wake_gate`) and the `bootstrap`
-table are from a later run of that bench alone, with the boost n-well junction in:
-`signoff sim signoff/crossings/crossings.toml bootstrap --corner
-slow_cold_high_supply,fast_hot_low_supply,slow_cold_fast_passives,fast_hot_slow_passives -j 2`,
-its log put through the same script. The other rows and tables are from the last
-whole run. The same command on the tree before the junction gave `ron_max_ohm`
-234.83, 199.67, 267.70 and 190.54 in the order of the table, within 0.1 ohm of the
-last whole run. The switch alone (`switch` of `signoff/bootstrap.toml`, a DAC-sized
-load on TOP and a 130 uA probe) is signed off at the three corners only; run at the
-four crossings from a scratch configuration it gave 252.1, 207.0, 289.4 and
-197.2 ohm with the junction, 241.1, 202.1, 276.1 and 192.8 ohm without.
+`device_voltage`, `device_voltage_supply_ends`, `wake_gate`) and the `bootstrap` table
+come from a later run of that bench alone, on the extracted switch with the boost
+n-well junction in, its log put through the same script:
+
+```
+signoff sim signoff/crossings/crossings.toml bootstrap -j 2 \
+  --corner slow_cold_high_supply,fast_hot_low_supply,slow_cold_fast_passives,fast_hot_slow_passives
+```
+
+The other rows and tables are from the last whole run. Before the junction, the same
+command gave `ron_max_ohm` of 234.83, 199.67, 267.70 and 190.54 ohm in the order of the
+table, within 0.1 ohm of the last whole run.
+
+The `switch` bench of the switch's own sign-off (a DAC-sized load on TOP and a 130 uA
+probe) runs at the three corners only. Run at the four crossings from a scratch
+configuration on the extracted switch, it gave 252.1, 207.0, 289.4 and 197.2 ohm with
+the junction, and 241.1, 202.1, 276.1 and 192.8 ohm without.
 
 | row | limit | worst | where | range over the runs | status |
 |---|---|---|---|---|---|

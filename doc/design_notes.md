@@ -185,22 +185,6 @@ fix that is in the design now.
   switch bench's operating point at tt (gmin and source stepping failed on its
   p-well diode with every supply at 0 V), so the level above carries the two
   junctions as `cparasitic` of those values. The extraction gives none of them.
-- **The boost node's n-well junction was carried nowhere (review finding R16).**
-  XCHARGE, XGATEUP and XCTRLUP sit in a 5.6 x 2.27 um n-well on the boost node
-  (12.7 um^2, 15.7 um of perimeter), whose junction to the substrate Magic does not
-  extract either. BOOST is now a port of the switch, labelled at the end of its
-  track like BODY and BOTTOM, and the level above carries 10 fF from it to VSS. The
-  kit has no plain n-well diode; its n-well to p-substrate junction is the outer
-  diode of the isolbox device (`ddnwpsub` in diodes.lib, area, sidewall and corner
-  terms), which gives 10.2 fF for that well at 1.0 V and tt (9.9 fF at -20 C,
-  10.4 fF at 85 C), the boost node's level through the hold, and 8.9 fF at 1.9 V,
-  the top of its swing while sampling. That subcircuit in place of the capacitance
-  gave Ron 250.0 ohm on the switch bench at slow_cold against 251.6 ohm with the
-  `cparasitic` (11 fF there, at wcs), and the junction is never forward biased, so
-  the fixed capacitance stays, as for the p-wells. Ron in `bootstrap` at slow_cold
-  went from 237.3 to 242.8 ohm and the last boost from 0.858 to 0.837 V; at
-  slow_cold_fast_passives from 267.7 to 275.7 ohm; on the switch bench at
-  slow_cold from 240.4 to 251.6 ohm.
 - **Preamp input asymmetry in the first extraction.** The gate buses sat above the
   pair next to a drain bus, which gave INN 1.0 fF of wiring to its own drain
   against 0.26 fF on INP, multiplied by the gain into several fF of input
