@@ -1,6 +1,6 @@
 .subckt pitsa_side VDD VREF VSS HOLD SAMPLE IN TOP TOPX XL B9 B8 B7 B6 B5 B4 B3 B2 B1 B0
 * TOPX is the other side's TOP, for the cross capacitor of the switch
-XSW VDD VREF VSS SAMPLE IN TOP TOPX body bottom bootstrap_sw
+XSW VDD VREF VSS SAMPLE IN TOP TOPX body bottom boost bootstrap_sw
 
 * SWITCH WELLS
 * The extraction of the drawn switch does not give the junctions of its isolated p-wells
@@ -9,6 +9,13 @@ XSW VDD VREF VSS SAMPLE IN TOP TOPX body bottom bootstrap_sw
 * The isolbox device itself stopped the operating point of the switch bench at tt.
 XWELLBODY body VDD cparasitic c=34f  ; main switch well, 33 um^2 inside a 6.52 x 9.64 um box
 XWELLBOTTOM bottom VDD cparasitic c=56f  ; well of the devices sourced at the bottom plate, 57 um^2, 6.52 x 15.04 um
+* Nor does it give the junction of the boost node's n-well (XCHARGE, XGATEUP, XCTRLUP)
+* to the substrate. The kit has no plain n-well diode, so the value is its isolbox
+* device's outer junction (ddnwpsub, NWell to substrate) for the drawn 5.6 x 2.27 um well
+* at 1.0 V and tt, the boost node's level through the hold. It falls to 9 fF at 1.9 V, the
+* top of the tracking swing, and the junction is never forward biased, so a fixed value
+* serves.
+XWELLBOOST boost VSS cparasitic c=10f  ; boost n-well, 12.7 um^2 and 15.7 um of perimeter, 10.2 fF
 
 XRST VDD VSS HOLD SAMPLE XL xl_reset
 XDAC TOP XL B9 B8 B7 B6 B5 B4 B3 B2 B1 B0 VSS cdac_half
