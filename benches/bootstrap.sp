@@ -30,8 +30,8 @@ RLEVEL level inr 300
 VPROBE probe 0 PWL(0n 0 10n 0.3 352n 0.3 353n 0.45 852n 0.45 853n 0.6 1352n 0.6 1353n 0.45 1852n 0.45 1853n 0.6 2352n 0.6 2353n 0.75 2852n 0.75 2853n 0.9 3352n 0.9 3353n 0.175 3852n 0.175 3853n 1.025)
 RPROBE probe topr 1k
 XSWR vdd vrefc vss sample inr topr tops bodyr bottomr boostr bootstrap_sw
-XWELLR bodyr vdd cparasitic c=34f
-XWELLBR bottomr vdd cparasitic c=56f
+XWELLR bodyr vdd cparasitic c=60f
+XWELLBR bottomr vdd cparasitic c=92f
 XWELLNR boostr vss cparasitic c=10f
 XDACN topr xln vss vrefc vrefc vrefc vrefc bln bln bln bln bln vss cdac_half
 XRSTN vdd vss vrefc sample xln xl_reset
@@ -40,8 +40,8 @@ XRSTN vdd vss vrefc sample xln xl_reset
 VHOLD hold 0 PWL(0n 0 10n 0.6 352n 0.6 353n 1.05 852n 1.05 853n 0.15 1352n 0.15 1353n 0.6 1852n 0.6 1853n 1.05 2352n 1.05 2353n 0.15 2852n 0.15 2853n 0.6 3352n 0.6 3353n 1.025 3852n 1.025 3853n 0.175)
 RHOLD hold ins 300
 XSWS vdd vrefc vss sample ins tops topr bodys bottoms boosts bootstrap_sw
-XWELLS bodys vdd cparasitic c=34f
-XWELLBS bottoms vdd cparasitic c=56f
+XWELLS bodys vdd cparasitic c=60f
+XWELLBS bottoms vdd cparasitic c=92f
 XWELLNS boosts vss cparasitic c=10f
 XDACP tops xlp bm4 bm30 bm30 bm30 bm30 blp blp blp blp blp vss cdac_half
 XRSTP vdd vss vss sample xlp xl_reset
@@ -83,8 +83,8 @@ XBUFW samplew samplew_in vddw vss sg13g2_buf_4
 VINW inw_src 0 0.6
 RINW inw_src inw 300
 XSWW vddw vrefw vss samplew inw topw topw bodyw bottomw boostw bootstrap_sw  ; its own TOP stands in for the partner at CROSS
-XWELLW bodyw vddw cparasitic c=34f
-XWELLBW bottomw vddw cparasitic c=56f
+XWELLW bodyw vddw cparasitic c=60f
+XWELLBW bottomw vddw cparasitic c=92f
 XWELLNW boostw vss cparasitic c=10f
 XDACW topw xlw vss vrefw vrefw vrefw vrefw vss vss vss vss vss vss cdac_half
 XRSTW vddw vss vss samplew xlw xl_reset

@@ -69,8 +69,8 @@ XBQ5 qbuf5 q5 vdd 0 sg13g2_buf_1
 * SWITCH ALONE
 VSWTOP swtop 0 dc 0.6 ac 1
 XSW6 vdd vref 0 sample in swtop swtop body6 bottom6 boost6 bootstrap_sw
-XWELL6 body6 vdd cparasitic c=34f
-XWELLB6 bottom6 vdd cparasitic c=56f
+XWELL6 body6 vdd cparasitic c=60f
+XWELLB6 bottom6 vdd cparasitic c=92f
 XWELLN6 boost6 0 cparasitic c=10f
 
 * ARRAY ALONE

@@ -11,12 +11,15 @@ VREFSRC vrefsrc 0 {vref}
 RREF vrefsrc vref 10
 
 * CLOCK AND ENABLE THROUGH KIT BUFFERS
-* The preamp wakes on the falling clock edge after the first, flushing edge, half a
-* clock before the deciding edge, as the controller wakes it for a conversion.
+* The preamp is on for the first, flushing edge, so that the latch starts from the
+* input's decision, and off just after it. It wakes again on the next falling clock
+* edge, half a clock before the deciding edge, as the controller wakes it for a
+* conversion.
 VCLK clksrc 0 dc 0 pulse(0 {vdd} {tfirst-0.5n} 1n 1n {tclk/2-1n} {tclk})
 RCLK clksrc clkin 50
 XBCLK clk clkin vdig 0 sg13g2_buf_2
-VEN ensrc 0 dc {vdd} pulse(0 {vdd} {tfirst+tclk/2-0.5n} 1n 1n 1 2)
+VEN ensrc 0 dc {vdd} pwl(0 0 2n 0 3n {vdd} {tfirst+2n} {vdd} {tfirst+3n} 0
++ {tfirst+tclk/2-0.5n} 0 {tfirst+tclk/2+0.5n} {vdd})
 REN ensrc enin 50
 XBEN en enin vdig 0 sg13g2_buf_1
 

@@ -39,8 +39,8 @@ XCTOP top vss cap_cmim w=40u l=40u
 VCROSS cross_level 0 0.6
 RCROSS cross_level cross 1G
 XCCROSS cross vss cap_cmim w=40u l=40u
-XWELLBODY body vdd cparasitic c=34f
-XWELLBOTTOM bottom vdd cparasitic c=56f
+XWELLBODY body vdd cparasitic c=60f
+XWELLBOTTOM bottom vdd cparasitic c=92f
 XWELLBOOST boost vss cparasitic c=10f
 
 .option method=gear reltol=1e-4

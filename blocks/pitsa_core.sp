@@ -5,10 +5,12 @@ XSW VDD VREF VSS SAMPLE IN TOP TOPX body bottom boost bootstrap_sw
 * SWITCH WELLS
 * The extraction of the drawn switch does not give the junctions of its isolated p-wells
 * to their n-isolation at VDD, so their capacitance stays here. The values are the kit's
-* isolbox device at 0.6 V and tt, for the box sizes that layout/bootstrap_sw.py draws.
-* The isolbox device itself stopped the operating point of the switch bench at tt.
-XWELLBODY body VDD cparasitic c=34f  ; main switch well, 33 um^2 inside a 6.52 x 9.64 um box
-XWELLBOTTOM bottom VDD cparasitic c=56f  ; well of the devices sourced at the bottom plate, 57 um^2, 6.52 x 15.04 um
+* isolbox device at 0.6 V and tt for the boxes that layout/bootstrap_sw.py draws. The
+* device's w and l are its outer size, ring included, so each box goes in 2.1 um larger
+* than its p-well. The isolbox device itself stopped the operating point of the switch
+* bench at tt.
+XWELLBODY body VDD cparasitic c=60f  ; main switch well, 6.52 x 9.64 um, 62.9 um^2
+XWELLBOTTOM bottom VDD cparasitic c=92f  ; well of the devices sourced at the bottom plate, 6.52 x 15.04 um, 98.1 um^2
 * Nor does it give the junction of the boost node's n-well (XCHARGE, XGATEUP, XCTRLUP)
 * to the substrate. The kit has no plain n-well diode, so the value is its isolbox
 * device's outer junction (ddnwpsub, NWell to substrate) for the drawn 5.6 x 2.27 um well
