@@ -39,8 +39,8 @@ The attempts behind each mend are in `doc/design_notes.md`.
 
 Every row is met at every crossing, on the drawn switch, preamp, latch and array.
 Against the run on their schematics, the drawn switch's Ron at
-slow_cold_fast_passives rose from 218 to 268 ohm, and to 276 ohm once the boost
-node's n-well junction was carried (review finding R16), the lowest preamp gain fell
+slow_cold_fast_passives rose from 218 to 268 ohm, and to 274 ohm once the switch's
+well junctions were carried at their drawn sizes, the lowest preamp gain fell
 from 4.152 to 4.135 and the slowest decision went from 0.69 to 0.92 ns. The tables
 below are typed out by `scripts/crossings_tables.py` from `build/crossings.log`
 (generated).
@@ -48,33 +48,34 @@ below are typed out by `scripts/crossings_tables.py` from `build/crossings.log`
 The rows read from `bootstrap` (`pedestal_difference`, `ron`, `ron_flatness`,
 `device_voltage`, `device_voltage_supply_ends`, `wake_gate`) and the `bootstrap` table
 come from a later run of that bench alone, on the extracted switch with the boost
-n-well junction in, its log put through the same script:
+n-well junction (review finding R16) and the p-well junctions at the drawn well sizes,
+its log put through the same script:
 
 ```
 signoff sim signoff/crossings/crossings.toml bootstrap -j 2 \
   --corner slow_cold_high_supply,fast_hot_low_supply,slow_cold_fast_passives,fast_hot_slow_passives
 ```
 
-The other rows and tables are from the last whole run. Before the junction, the same
-command gave `ron_max_ohm` of 234.83, 199.67, 267.70 and 190.54 ohm in the order of the
-table, within 0.1 ohm of the last whole run.
+The other rows and tables are from the last whole run. Before the junctions were
+changed, the same command gave `ron_max_ohm` of 234.83, 199.67, 267.70 and 190.54 ohm in
+the order of the table, within 0.1 ohm of the last whole run.
 
 The `switch` bench of the switch's own sign-off (a DAC-sized load on TOP and a 130 uA
 probe) runs at the three corners only. Run at the four crossings from a scratch
-configuration on the extracted switch, it gave 252.1, 207.0, 289.4 and 197.2 ohm with
-the junction, and 241.1, 202.1, 276.1 and 192.8 ohm without.
+configuration on the extracted switch with the same junctions, it gave 251.6, 206.6,
+287.5 and 197.2 ohm, against 241.1, 202.1, 276.1 and 192.8 ohm before.
 
 | row | limit | worst | where | range over the runs | status |
 |---|---|---|---|---|---|
 | cpm_ratio | at most 0.08 | 0.0300397  | slow_cold_fast_passives | 0.027037 to 0.03004 | met |
 | ca_step | at most 0.25 | 0.0105694 LSB | fast_hot_slow_passives | 2.4508e-06 to 0.010569 | met |
 | cpm_ratio_supply_ends | at most 0.08 | 0.0300397  | slow_cold_fast_passives vdd=1.08 | 0.027037 to 0.03004 | met |
-| pedestal_difference | at most 1 | 0.259963 mV | fast_hot_slow_passives | 0.052335 to 0.25996 | met |
-| ron | at most 300 | 275.735 ohm | slow_cold_fast_passives | 195.19 to 275.74 | met |
-| ron_flatness | at most 20 | 12.5455 % | slow_cold_fast_passives | 5.1944 to 12.546 | met |
-| device_voltage | at most 1.5 | 1.37077 V | slow_cold_high_supply | 1.1873 to 1.3708 | met |
-| device_voltage_supply_ends | at most 1.5 | 1.37077 V | slow_cold_high_supply vdd=1.32 | 1.1845 to 1.3708 | met |
-| wake_gate | at most 100 | 0.000585897 mV | fast_hot_slow_passives vdd=1.32 | 1.8702e-06 to 0.0005859 | met |
+| pedestal_difference | at most 1 | 0.280173 mV | fast_hot_slow_passives | 0.082738 to 0.28017 | met |
+| ron | at most 300 | 273.997 ohm | slow_cold_fast_passives | 195.13 to 274 | met |
+| ron_flatness | at most 20 | 12.4357 % | slow_cold_fast_passives | 5.2252 to 12.436 | met |
+| device_voltage | at most 1.5 | 1.37097 V | slow_cold_high_supply | 1.1708 to 1.371 | met |
+| device_voltage_supply_ends | at most 1.5 | 1.37097 V | slow_cold_high_supply vdd=1.32 | 1.1668 to 1.371 | met |
+| wake_gate | at most 100 | 0.000585897 mV | fast_hot_slow_passives vdd=1.32 | 1.8722e-06 to 0.0005859 | met |
 | resolve_time | at most 5 | 0.9234 ns | slow_cold_fast_passives | 0.4212 to 0.9234 | met |
 | preamp_gain_low | at least 4 | 4.13486  | fast_hot_low_supply | 4.1349 to 4.7273 | met |
 | preamp_gain_high | at most 5 | 4.72728  | slow_cold_high_supply | 4.1349 to 4.7273 | met |
@@ -107,21 +108,21 @@ the junction, and 241.1, 202.1, 276.1 and 192.8 ohm without.
 
 | figure | slow_cold_high_supply | fast_hot_low_supply | slow_cold_fast_passives | fast_hot_slow_passives |
 |---|---|---|---|---|
-| ron_max_ohm | 241.9 | 204.74 | 275.74 | 195.19 |
-| ron_min_ohm | 219.95 | 193.52 | 245 | 185.56 |
-| ron_flatness_pct | 9.98 | 5.7976 | 12.546 | 5.1944 |
-| vterm_max_v | 1.3708 | 1.1924 | 1.1873 | 1.354 |
-| boost_first_v | 0.88648 | 0.86406 | 0.86361 | 0.88032 |
-| boost_last_v | 0.8364 | 0.81126 | 0.80506 | 0.83307 |
-| hold_droop_mv | 0.34323 | 0.35413 | 0.37662 | 0.32478 |
-| xl_error_mv | 0.00010296 | 0.00027038 | 7.0807e-05 | 0.00043674 |
-| pedestal_low_mv | -2.9962 | -2.9578 | -2.6108 | -3.1593 |
-| pedestal_high_mv | -2.9438 | -2.8984 | -2.8579 | -2.8993 |
-| pedestal_diff_mv | 0.052335 | 0.05934 | 0.24708 | 0.25996 |
-| in_dip_mv | 9.2225 | 5.7812 | 2.1142 | 12.36 |
-| hold_charge_fc | 15.145 | 13.915 | 8.7573 | 14.954 |
-| wake_gate_mv | 3.6181e-06 | 0.0005534 | 1.8702e-06 | 0.0005859 |
-| wake_in_ua | 8.0349e-07 | 0.0044577 | 8.0378e-07 | 0.0044578 |
+| ron_max_ohm | 241.41 | 204.39 | 274 | 195.13 |
+| ron_min_ohm | 219.52 | 193.25 | 243.69 | 185.44 |
+| ron_flatness_pct | 9.9723 | 5.7628 | 12.436 | 5.2252 |
+| vterm_max_v | 1.371 | 1.1708 | 1.1769 | 1.3534 |
+| boost_first_v | 0.88623 | 0.8641 | 0.86358 | 0.88021 |
+| boost_last_v | 0.83693 | 0.81202 | 0.80649 | 0.83323 |
+| hold_droop_mv | 0.34263 | 0.35353 | 0.37601 | 0.32403 |
+| xl_error_mv | 0.00010041 | 0.00026805 | 7.0294e-05 | 0.00043673 |
+| pedestal_low_mv | -3.1586 | -3.14 | -2.7998 | -3.3002 |
+| pedestal_high_mv | -3.0759 | -3.0516 | -3.0171 | -3.02 |
+| pedestal_diff_mv | 0.082738 | 0.088414 | 0.21727 | 0.28017 |
+| in_dip_mv | 10.503 | 6.7408 | 2.4129 | 13.837 |
+| hold_charge_fc | 15.438 | 14.121 | 7.578 | 15.291 |
+| wake_gate_mv | 3.6216e-06 | 0.0005534 | 1.8722e-06 | 0.0005859 |
+| wake_in_ua | 8.0403e-07 | 0.0044577 | 8.0422e-07 | 0.0044578 |
 
 ### `comparator`
 
