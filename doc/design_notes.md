@@ -137,6 +137,17 @@ fix that is in the design now.
 - **BL4 to BL3 move took 9.4 ns at slow_cold** with the LSB half drivers scaled
   down from the MSB half. BL4 carries the same 1.19 pF as BM4, so BL4 and BL3 now
   match BM4 and BM3. The worst move settles in 6.6 ns.
+- **MSB plate above VREF at the DAC reset.** On the extracted drivers at fast_hot and
+  1.08 V (a scratch copy of `adc_dc` with the drivers, XL resets and decoupling
+  extracted), the N-side MSB plate rose to 198 mV above VREF for about 0.5 ns at the
+  DAC reset that starts sampling, 195 mV on the driver's schematic. The LSB plates of
+  that side rise together with SAMPLE, TOP_N jumps by 0.3 V through the closing
+  switch, and it kicks the MSB plate up before its driver turns it to ground. The
+  PMOS drain junction is then 0.2 V forward, where the kit's junction model
+  (saturation current density 2.7e-8 A/m^2 at its reference temperature) passes no
+  charge of note, and the PMOS, which is on, returns the excess to VREF. VREF dips by
+  11 mV and is back within 0.2 mV of its level 6 ns later, about 75 ns before hold
+  entry, so the codes do not see it. No change was made.
 - **Driver current over its share.** Both sides draw about 18 uW from VREF at
   2 MS/s against 12 uW in the plan's power budget. The cause is conventional
   switching of the full LSB half. It is well inside the 400 uW row and stays as it
@@ -210,6 +221,33 @@ fix that is in the design now.
   slowest decision of 1 mV at the latch went from 1.19 to 1.40 ns at slow_cold.
 - **Q and QB short at the first latch LVS.** The loop that joins each output line
   to the next column's gate pad also ran for the last NAND column.
+- **The boost node's n-well junction was carried nowhere (review finding R16).**
+  XCHARGE, XGATEUP and XCTRLUP sit in a 5.6 x 2.27 um n-well on the boost node
+  (12.7 um^2, 15.7 um of perimeter), and Magic does not extract its junction to the
+  substrate. BOOST is now a port, labelled at the end of its track like BODY and
+  BOTTOM, and the level above carries 10 fF from it to VSS. The kit has no plain
+  n-well diode, so the value is the isolbox device's outer junction (`ddnwpsub`) at
+  1.0 V and tt, 8.9 fF at 1.9 V. The diode in its place gave 250.0 against 251.6 ohm
+  on the switch bench at slow_cold, and the junction is never forward biased (the
+  boost node's lowest value is 0 V), so the fixed capacitance stays. On the
+  extracted switch, `bootstrap` Ron at slow_cold went from 237.3 to 242.8 ohm and
+  the last boost from 0.858 to 0.837 V.
+- **The p-well junction estimates were low by 1.75 times.** The isolbox device's w
+  and l are its outer size, ring included (its well area is (w - 2.1 um)(l - 2.1 um)),
+  and the estimates had fed it the inner boxes, which took the ring off twice
+  (33 and 57 um^2). The drawn p-wells are 6.52 x 9.64 um and 6.52 x 15.04 um, 62.9
+  and 98.1 um^2, which the device gives as 60.0 and 91.5 fF at 0.6 V and tt. The
+  level above and the switch benches now carry 60 and 92 fF. `bootstrap` Ron went
+  from 242.8 to 241.8 ohm at slow_cold and the worst crossing (slow_cold with fast
+  passives) from 275.7 to 274.0 ohm, and the pedestal difference from 0.083 to
+  0.110 mV at slow_cold.
+- **Timing comments of the switch from its extraction (review finding R17).**
+  From `adc_dc` at fast_hot and slow_cold, 16 SAMPLE falls each: RELEASE reaches
+  0.4 V at 0.53 and 1.60 ns, the bottom node is below 50 mV at 1.9 to 2.8 and 4.5 to
+  7.0 ns (later the higher IN is), and the gate is below IN + 0.4 V by 0.14 and
+  0.42 ns, so the order of events holds. At each hold entry the gate first rises by
+  80 to 93 mV before it falls, because its charge lifts the bottom node 0.12 to
+  0.17 V above IN and the boost node follows through XCB until XGATEUP is off.
 
 ## Driver, XL reset and decoupling layout
 
