@@ -399,3 +399,55 @@ comparator.
        shifted by 2.5 steps fails, unfitting residues leave the code figures),
        ``make mismatch`` (``doc/mismatch.md``, 30 of 30 seeds placed) and the
        planted fault ``swapped_bottom_plates`` in ``signoff run``.
+
+Review of the drawn front end
+-----------------------------
+
+A reading of the netlists of the switch, the preamp and the latch against their
+extractions, and of ``adc_dc``, ``bootstrap``, ``model`` and ``cdac_ac`` at slow_cold
+and fast_hot with their waveforms, found R16 to R18. D6 was met while mending R16.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - R16
+     - The boost node's n-well (XCHARGE, XGATEUP, XCTRLUP, 12.7 um^2 and 15.7 um
+       of perimeter) has a junction to the substrate that neither the extraction
+       nor the level above carried. 10 fF on the boost node moved Ron at
+       slow_cold from 237.3 to 242.7 ohm, and about 274 ohm was expected at
+       slow_cold with fast passives.
+     - Minor
+     - BOOST is a port of ``bootstrap_sw``, and 10 fF from it to VSS (the kit's
+       n-well to substrate junction at the drawn size, 1.0 V) stands wherever the
+       switch is placed.
+     - Row ``ron`` (``bootstrap``, every corner) and the switch's own ``ron`` row;
+       the crossing record ``doc/crossings.md`` (274.0 ohm worst, at slow_cold
+       with fast passives).
+   * - R17
+     - The switch's timing comments came from its schematic (RELEASE at 0.4 V in
+       0.43 and 1.3 ns), while the extraction gives 0.53 and 1.60 ns.
+     - Minor
+     - The comments of ``blocks/bootstrap_sw.sp`` are taken from ``adc_dc`` on
+       the extracted switch at fast_hot and slow_cold.
+     - No row. The figures are in the design notes ("Switch and comparator
+       layout").
+   * - R18
+     - The offset record called 4.98 mV of sigma on the extraction against
+       3.81 mV on the schematics a rise, from 30 seeds each. A ratio of 1.31 or
+       more comes up with p near 0.15 between two such sets.
+     - Minor
+     - The record says so. More seeds were not run.
+     - ``make mismatch`` (``doc/mismatch.md``).
+   * - D6
+     - The switch's p-well junctions were estimated at 34 and 56 fF from the
+       inner boxes, but the kit's isolbox device takes its outer size. The drawn
+       wells are 62.9 and 98.1 um^2, 60 and 92 fF.
+     - Minor
+     - The level above and the switch benches carry 60 and 92 fF.
+     - ``bootstrap`` and every converter bench.
