@@ -4,7 +4,7 @@ BUILD := build
 SHELL := bash
 .SHELLFLAGS := -o pipefail -c
 
-RTL := rtl/sar_ctrl.sv rtl/sg13g2_lgcp_1.sv rtl/sar_cosim.sv
+RTL := rtl/sar_ctrl.sv rtl/sg13g2_lgcp_1.sv rtl/sg13g2_inv_1.sv rtl/sar_cosim.sv
 COSIM := $(BUILD)/rtl/sar_cosim.vvp
 DRAWN := cdac_half bootstrap_sw preamp strongarm cdac_driver xl_reset decap
 GDS := $(DRAWN:%=$(BUILD)/gds/%.gds)

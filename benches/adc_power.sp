@@ -64,13 +64,15 @@ XLO0 o0 0 cparasitic c=8f
 XLVALID valid 0 cparasitic c=8f
 
 * WINDOW
-* One period of 12 clocks, from a quarter clock after the rising edge of cycle 0
+* One period of 12 clocks, from a quarter clock after the falling edge of cycle 0
 * of the first conversion to the same point of the second. The first conversion
-* has no DAC return at its start, and the controller enables the preamp on that
-* rising edge, so the window takes the return and the switch turn-on at its end,
-* and every event at its edges settles within the 10 ns quarter clock.
+* has no DAC return and no VALID fall at its start, so the window takes the
+* return, the switch turn-on and the preamp turn-off at the edge that ends the
+* conversion, and the VALID fall one clock later. The preamp is enabled at the
+* SAMPLE fall inside the window and is off at both of its ends, and every event
+* at its edges settles within the 10 ns quarter clock.
 .param tsample = {10.5n + 2.5*tclk}
-.param tfrom = {tsample + 0.75*tclk}
+.param tfrom = {tsample + 1.25*tclk}
 .param tto = {tfrom + 12*tclk}
 .param tcode = {tsample + 12*tclk + 10n}
 .param tstop = {tto + 1n}

@@ -20,9 +20,13 @@ export CORE_AREA = 20 20 100 100
 export PLACE_DENSITY = 0.75
 
 # CLOCK TREE
-# The Liberty fanout limit of 8 holds on the clock nets too.
+# The Liberty fanout limit of 8 holds on the clock nets too. At 24 MHz the
+# smallest buffer drives a cluster of eight, and the buf_4 and buf_8 that CTS
+# picks by itself drew most of the clock tree's power.
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
+export CTS_BUF_LIST = sg13g2_buf_1
+export PRE_CTS_TCL = $(FLOW_DIR)/pre_cts.tcl
 
 # REPAIR
 export HOLD_SLACK_MARGIN = 0.1

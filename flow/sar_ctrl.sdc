@@ -10,6 +10,10 @@ create_clock -name clk -period $clk_period [get_ports clk]
 # not through the enable latch.
 create_generated_clock -name cmp_clk -source [get_ports clk] -combinational [get_ports cmp_clk]
 
+# The falling-edge registers and the DOUT clock gates take CLK through two kit
+# inverters inside the block. The timer propagates clk through them, so their
+# outputs need no clock of their own.
+
 set_clock_uncertainty -setup 0.2 [all_clocks]
 set_clock_uncertainty -hold 0.05 [all_clocks]
 
@@ -50,9 +54,10 @@ set_input_delay -clock clk -min 0.5 [get_ports {rst_n start}]
 set_output_delay -clock cmp_clk -max 15.0 [get_ports {sample dacp* dacn*}]
 set_output_delay -clock cmp_clk -min 0.0 [get_ports {sample dacp* dacn*}]
 
-# The preamp enable rises once after reset, two clocks before the first comparison
-set_output_delay -clock clk -max 20.0 [get_ports cmp_en]
-set_output_delay -clock clk -min 0.0 [get_ports cmp_en]
+# The preamp enable rises on the falling edge half a clock before the first
+# comparison, and the preamp gets 15 ns of that half period to settle.
+set_output_delay -clock cmp_clk -max 15.0 [get_ports cmp_en]
+set_output_delay -clock cmp_clk -min 0.0 [get_ports cmp_en]
 
 # The result is read by registers on the rising edge outside the block, half a
 # clock after it changes. 10 ns of that is kept for the route and their setup.

@@ -4,7 +4,7 @@ set -euo pipefail
 out=${SIGNOFF_DIR:-build/logic}
 mkdir -p "$out"
 
-rtl="rtl/sar_ctrl.sv rtl/sg13g2_lgcp_1.sv"
+rtl="rtl/sar_ctrl.sv rtl/sg13g2_lgcp_1.sv rtl/sg13g2_inv_1.sv"
 model=tb/sar_adc_model.sv
 
 for tool in iverilog vvp; do

@@ -114,10 +114,10 @@ module sar_ctrl_tb;
 
         rises_since_release++;
 
-        // The preamp enable rises on the third rising edge after reset is released and
-        // stays high, so it is seen high before the fourth and every later edge.
-        if (cmp_en !== (rises_since_release >= 4))
-            fail($sformatf("CMP_EN %b before rising edge %0d after reset", cmp_en, rises_since_release));
+        // The preamp enable is high from the falling edge in cycle 1 to the one in
+        // cycle 11, so it is seen high before the rising edges that end cycles 1 to 10.
+        if (cmp_en !== (converting && cycle >= 1 && cycle <= 10))
+            fail($sformatf("CMP_EN %b before the rising edge that ends cycle %0d", cmp_en, cycle));
 
         if (start !== 1'b1)
             start_dropped = 1'b1;
@@ -147,10 +147,13 @@ module sar_ctrl_tb;
     endtask
 
     task automatic check_before_fall;
-        if (rst_n !== 1'b1)
+        if (rst_n !== 1'b1) begin
             check_reset_state("during reset");
-        else
+        end else begin
             check_known();
+            if (cmp_en !== (converting && cycle >= 2 && cycle <= 11))
+                fail($sformatf("CMP_EN %b before the falling edge in cycle %0d", cmp_en, cycle));
+        end
         if (sample === 1'b1 && dacp !== SAMPLE_CODE)
             fail("DAC left the sampling code while SAMPLE is high");
     endtask
@@ -227,6 +230,12 @@ module sar_ctrl_tb;
                 fail("SAMPLE unknown");
             end
         end
+    end
+
+    // PREAMP ENABLE
+    always @(cmp_en) begin
+        if (rst_n === 1'b1 && $realtime != last_fall)
+            fail("CMP_EN moved away from a falling clock edge");
     end
 
     // LATCH CLOCK
