@@ -22,6 +22,8 @@ module sar_ctrl (
     localparam logic [3:0] ARM_SECOND = 4'd14;
 
     logic [3:0] cycle;            // conversion cycle, or one of the states above
+    logic       wake;
+    logic       comparing;
     logic       clk_n_high;
     logic       clk_n_low;
     logic [9:0] dacp_next;
@@ -74,15 +76,25 @@ module sar_ctrl (
     end
 
     // PREAMP ENABLE
-    // High from the falling edge in cycle 1 to the falling edge in cycle 11, so the
-    // preamp is off while the switch samples and settles for half a clock before the
-    // first comparison.
+    // The preamp wakes on the rising edge that starts cycle 1, half a clock before
+    // the SAMPLE fall, so the charge that its input pair draws as it turns on comes
+    // from the input source and not from the held plates. It goes off on the falling
+    // edge in cycle 11, with the last decision.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            wake <= 1'b0;
+        else
+            wake <= (cycle == 4'd0);
+    end
+
     always_ff @(posedge clk_n_high or negedge rst_n) begin
         if (!rst_n)
-            cmp_en <= 1'b0;
+            comparing <= 1'b0;
         else
-            cmp_en <= cycle >= 4'd1 && cycle <= 4'd10;
+            comparing <= cycle >= 4'd1 && cycle <= 4'd10;
     end
+
+    assign cmp_en = wake || comparing;
 
     // DECISIONS
     // Bit 11-cycle is decided on the falling edge of cycles 2 to 11. A 1
@@ -153,12 +165,12 @@ module sar_ctrl (
     assign dout = {dout_high, dout_low};
 
     // LATCH CLOCK GATE
-    // The preamp enable opens the gate for the rising edges of cycles 2 to 11. The
-    // kit's clock-gate cell is instantiated by name, so that its Liberty setup and
-    // hold checks time the enable against CLK in the flow.
+    // Opened from the falling edge in cycle 1 for the rising edges of cycles 2 to 11.
+    // The kit's clock-gate cell is instantiated by name, so that its Liberty setup
+    // and hold checks time the enable against CLK in the flow.
     sg13g2_lgcp_1 u_cmp_clk_gate (
         .CLK  (clk),
-        .GATE (cmp_en),
+        .GATE (comparing),
         .GCLK (cmp_clk)
     );
 

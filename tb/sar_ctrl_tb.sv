@@ -114,8 +114,9 @@ module sar_ctrl_tb;
 
         rises_since_release++;
 
-        // The preamp enable is high from the falling edge in cycle 1 to the one in
-        // cycle 11, so it is seen high before the rising edges that end cycles 1 to 10.
+        // The preamp enable is high from the rising edge that starts cycle 1 to the
+        // falling edge in cycle 11, so it is seen high before the rising edges that end
+        // cycles 1 to 10.
         if (cmp_en !== (converting && cycle >= 1 && cycle <= 10))
             fail($sformatf("CMP_EN %b before the rising edge that ends cycle %0d", cmp_en, cycle));
 
@@ -151,7 +152,7 @@ module sar_ctrl_tb;
             check_reset_state("during reset");
         end else begin
             check_known();
-            if (cmp_en !== (converting && cycle >= 2 && cycle <= 11))
+            if (cmp_en !== ((converting && cycle >= 2 && cycle <= 11) || (sample === 1'b1 && cycle == 1)))
                 fail($sformatf("CMP_EN %b before the falling edge in cycle %0d", cmp_en, cycle));
         end
         if (sample === 1'b1 && dacp !== SAMPLE_CODE)
@@ -234,8 +235,10 @@ module sar_ctrl_tb;
 
     // PREAMP ENABLE
     always @(cmp_en) begin
-        if (rst_n === 1'b1 && $realtime != last_fall)
-            fail("CMP_EN moved away from a falling clock edge");
+        if (rst_n === 1'b1 && cmp_en === 1'b1 && $realtime != last_rise)
+            fail("CMP_EN rose away from a rising clock edge");
+        if (rst_n === 1'b1 && cmp_en === 1'b0 && $realtime != last_fall)
+            fail("CMP_EN fell away from a falling clock edge");
     end
 
     // LATCH CLOCK
