@@ -13,8 +13,8 @@ RREF vrefsrc vref 10
 * CLOCK AND ENABLE THROUGH KIT BUFFERS
 * The preamp is on for the first, flushing edge, so that the latch starts from the
 * input's decision, and off just after it. It wakes again on the next falling clock
-* edge, half a clock before the deciding edge, as the controller wakes it for a
-* conversion.
+* edge, half a clock before the deciding edge, which is less time than a conversion
+* gives it (a clock before the first decision).
 VCLK clksrc 0 dc 0 pulse(0 {vdd} {tfirst-0.5n} 1n 1n {tclk/2-1n} {tclk})
 RCLK clksrc clkin 50
 XBCLK clk clkin vdig 0 sg13g2_buf_2

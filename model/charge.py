@@ -11,8 +11,8 @@ class ChargeError(Exception):
     pass
 
 
-def sweep_names(count, prefix="c_sweep"):
-    return [f"{prefix}_{side}_{index}" for index in range(count) for side in ("p", "n")]
+def sweep_names(count):
+    return [f"c_sweep_{side}_{index}" for index in range(count) for side in ("p", "n")]
 
 
 @dataclass
@@ -30,16 +30,11 @@ class HeldCharge:
     comparison level L of a code stands for the held input x with
 
         F(x) = C_T L.
-
-    The sweep is the state at the sampling instant. The preamp is off there and on at
-    every decision, and each code edge is decided at d = 0, so C_T is the slope of the
-    conversion state at balance (conversion_balance) where that is given.
     """
     differences: np.ndarray  # V, rising
     c_p: np.ndarray  # fF
     c_n: np.ndarray  # fF
     c_series: float  # fF
-    conversion_balance: float = None  # fF, C_T with the preamp on
 
     def __post_init__(self):
         self.differences = np.asarray(self.differences, dtype=float)
@@ -57,15 +52,9 @@ class HeldCharge:
     def density(self):
         return (self.c_p + self.c_n) / 2 - self.c_series
 
-    def held_balance(self):
-        """The slope of F at d = 0 (fF)."""
-        return float(self.density()[self.differences == 0.0][0])
-
     def balance(self):
-        """C_T: the conversion state's slope at d = 0, else that of F (fF)."""
-        if self.conversion_balance is not None:
-            return float(self.conversion_balance)
-        return self.held_balance()
+        """C_T: the slope of F at d = 0 (fF)."""
+        return float(self.density()[self.differences == 0.0][0])
 
     def charge(self):
         """F at each sweep point (fC), by the trapezoid rule from d = 0."""
@@ -91,23 +80,14 @@ class HeldCharge:
 
 
 def read_charge(path, differences, sides):
-    """HeldCharge of the sampling state, with C_T from the conversion state's sweep.
-
-    The file holds two sweeps: c_sweep with the preamp on, as in the AC deck, and
-    c_hold with the preamp off, as at the sampling instant. The first is checked
-    against C_T of the AC deck at balance.
-    """
-    count = len(differences)
-    values = read_values(path, sweep_names(count) + sweep_names(count, "c_hold"))
-    series = float(np.mean([side.c_tx ** 2 / side.c_xx for side in sides]))
-
-    def sweep(prefix):
-        return ([values[f"{prefix}_p_{index}"] for index in range(count)],
-                [values[f"{prefix}_n_{index}"] for index in range(count)])
-
-    conversion = HeldCharge(differences, *sweep("c_sweep"), series)
+    """HeldCharge from the sweep file, checked against C_T of the AC deck at balance."""
+    values = read_values(path, sweep_names(len(differences)))
+    c_p = [values[f"c_sweep_p_{index}"] for index in range(len(differences))]
+    c_n = [values[f"c_sweep_n_{index}"] for index in range(len(differences))]
+    series = np.mean([side.c_tx ** 2 / side.c_xx for side in sides])
+    held = HeldCharge(differences, c_p, c_n, float(series))
     floating = np.mean([side.c_tt - side.c_tx ** 2 / side.c_xx for side in sides])
-    if abs(conversion.balance() - floating) > CONSISTENCY_LIMIT * floating:
-        raise ChargeError(f"{path}: C_T at balance is {conversion.balance():.5g} fF in the sweep "
+    if abs(held.balance() - floating) > CONSISTENCY_LIMIT * floating:
+        raise ChargeError(f"{path}: C_T at balance is {held.balance():.5g} fF in the sweep "
                           f"and {floating:.5g} fF in the AC deck")
-    return HeldCharge(differences, *sweep("c_hold"), series, conversion.balance())
+    return held

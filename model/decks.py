@@ -245,20 +245,16 @@ def ac_deck(paths, device_sizes):
 
     # The held TOP charge is not linear in the TOP difference, mostly through the
     # preamp's input pair. Both TOPs step apart about VCM, and the antiphase drive at
-    # each point gives the capacitance of everything on each TOP there. The second
-    # sweep has the preamp off, as at the sampling instant.
+    # each point gives the capacitance of everything on each TOP there.
     control.append("* HELD CHARGE")
     control += ["alter @vtopp[acmag] = 1", "alter @vtopn[acmag] = 1", "alter @vtopn[acphase] = 180"]
-    for prefix in ("c_sweep", "c_hold"):
-        if prefix == "c_hold":
-            control.append("alter venable dc = 0")
-        for index, difference in enumerate(sweep_differences()):
-            control.append(f"alter vtopp dc = {VCM + difference / 2:.6g}")
-            control.append(f"alter vtopn dc = {VCM - difference / 2:.6g}")
-            control.append(f"ac lin 1 {AC_FREQUENCY:g} {AC_FREQUENCY:g}")
-            for side, expression in (("p", "-i(vtopp)"), ("n", "i(vtopn)")):
-                control.append(f"let {prefix}_{side}_{index} = 1e15*imag({expression})/omega")
-                control.append(f"print {prefix}_{side}_{index} >> {CHARGE_FILE}")
+    for index, difference in enumerate(sweep_differences()):
+        control.append(f"alter vtopp dc = {VCM + difference / 2:.6g}")
+        control.append(f"alter vtopn dc = {VCM - difference / 2:.6g}")
+        control.append(f"ac lin 1 {AC_FREQUENCY:g} {AC_FREQUENCY:g}")
+        for side, expression in (("p", "-i(vtopp)"), ("n", "i(vtopn)")):
+            control.append(f"let c_sweep_{side}_{index} = 1e15*imag({expression})/omega")
+            control.append(f"print c_sweep_{side}_{index} >> {CHARGE_FILE}")
     control.append("")
 
     control.append("quit 0")
@@ -267,8 +263,8 @@ def ac_deck(paths, device_sizes):
 {includes(paths)}
 
 * SUPPLIES AND CONTROLS
-* Both sides sit in their hold state. SAMPLE is low, the preamp is enabled (off for
-* the second held-charge sweep) and the latch sits in precharge.
+* Both sides sit in their hold state. SAMPLE is low, the preamp is enabled and the
+* latch sits in precharge.
 VSUPPLY supply_source 0 {{vdd}}
 RSUPPLY supply_source supply_wire 1
 LSUPPLY supply_wire vdd 1n
@@ -341,15 +337,6 @@ def sample_source(schedule):
     return f"VSAMPLE sample_source 0 pwl({' '.join(points)})"
 
 
-def enable_source(schedule):
-    """CMP_EN as the controller drives it: low while SAMPLE is high, up at each hold entry."""
-    points = ["0 0", "20n {vdd}"]
-    for entry in schedule:
-        points += [f"{ns(entry['sample'])} {{vdd}}", f"{ns(entry['sample'] + 1e-9)} 0",
-                   f"{ns(entry['hold'])} 0", f"{ns(entry['hold'] + 1e-9)} {{vdd}}"]
-    return f"VCMPEN cmpen_source 0 pwl({' '.join(points)})"
-
-
 def input_sources(schedule, inputs):
     """Differential input of each sample about the common mode, VINP rising with it."""
     lines = []
@@ -414,13 +401,12 @@ RINP inp_source inp 300
 RINN inn_source inn 300
 
 * CONTROLS
-* The latch clock stays low, so the comparator loads TOP in precharge without kickback.
-* The preamp is off while sampling and on through each hold, as in a conversion.
+* The latch clock stays low, so the comparator loads TOP in precharge without kickback
 {sample_source(schedule)}
 RSAMPLE sample_source sample_in 50
 VCMPCLK cmpclk_source 0 0
 RCMPCLK cmpclk_source cmpclk_in 50
-{enable_source(schedule)}
+VCMPEN cmpen_source 0 pwl(0 0 20n {{vdd}})
 RCMPEN cmpen_source cmpen_in 50
 
 * CODE SOURCES

@@ -52,16 +52,6 @@ class Mapping(unittest.TestCase):
         self.assertAlmostEqual(bowed(series=SERIES).balance(), C_TOTAL - SERIES)
         self.assertAlmostEqual(bowed(series=2 * SERIES).balance(), C_TOTAL - 2 * SERIES)
 
-    def test_conversion_balance_scales_the_levels(self):
-        # Preamp off while sampling: 20 fF less held than the decisions see at balance
-        held_density = np.full(DIFFERENCES.shape, C_TOTAL - 20.0)
-        held = HeldCharge(DIFFERENCES, held_density, held_density, SERIES, C_TOTAL - SERIES)
-        levels = np.array([-0.8, 0.3, 0.85])
-        expected = levels * (C_TOTAL - SERIES) / (C_TOTAL - 20.0 - SERIES)
-        np.testing.assert_allclose(held.inputs(levels), expected, rtol=1e-9)
-        self.assertAlmostEqual(held.held_balance(), C_TOTAL - 20.0 - SERIES)
-        self.assertAlmostEqual(held.balance(), C_TOTAL - SERIES)
-
     def test_sides_in_either_order(self):
         lower = C_TOTAL - 20 * np.clip(DIFFERENCES, 0, None)
         upper = C_TOTAL - 5 * np.clip(-DIFFERENCES, 0, None)
@@ -114,14 +104,11 @@ class SweepFile(unittest.TestCase):
         self.addCleanup(os.unlink, handle.name)
         return handle.name
 
-    def text(self, differences, c_p, c_n, hold_p=None, hold_n=None):
-        hold_p = c_p if hold_p is None else hold_p
-        hold_n = c_n if hold_n is None else hold_n
+    def text(self, differences, c_p, c_n):
         lines = []
-        for prefix, values_p, values_n in (("c_sweep", c_p, c_n), ("c_hold", hold_p, hold_n)):
-            for index, (value_p, value_n) in enumerate(zip(values_p, values_n)):
-                lines.append(f"{prefix}_p_{index} = {value_p:.12e}")
-                lines.append(f"{prefix}_n_{index} = {value_n:.12e}")
+        for index, (value_p, value_n) in enumerate(zip(c_p, c_n)):
+            lines.append(f"c_sweep_p_{index} = {value_p:.12e}")
+            lines.append(f"c_sweep_n_{index} = {value_n:.12e}")
         return "\n".join(lines) + "\n"
 
     def test_file_is_read_and_checked_at_balance(self):
@@ -133,19 +120,6 @@ class SweepFile(unittest.TestCase):
         with self.assertRaises(ChargeError):
             read_charge(path, differences, (side(c_tt=C_TOTAL + 10), side(c_tt=C_TOTAL + 10)))
 
-    def test_hold_sweep_is_the_sampled_state(self):
-        differences = [-1.0, -0.5, 0.0, 0.5, 1.0]
-        conversion = [C_TOTAL - 10, C_TOTAL - 3, C_TOTAL, C_TOTAL - 3, C_TOTAL - 10]
-        hold = [C_TOTAL - 25] * 5
-        path = self.write(self.text(differences, conversion, conversion, hold, hold))
-        held = read_charge(path, differences, (side(), side()))
-        self.assertAlmostEqual(held.balance(), C_TOTAL - SERIES, places=6)
-        self.assertAlmostEqual(held.held_balance(), C_TOTAL - 25 - SERIES, places=6)
-        # Only the conversion sweep is held to the AC deck, in either order of the sweeps
-        swapped = self.write(self.text(differences, hold, hold, conversion, conversion))
-        with self.assertRaises(ChargeError):
-            read_charge(swapped, differences, (side(), side()))
-
     def test_truncated_and_garbled_files_fail(self):
         differences = [-1.0, 0.0, 1.0]
         text = self.text(differences, [C_TOTAL] * 3, [C_TOTAL] * 3)
@@ -154,12 +128,6 @@ class SweepFile(unittest.TestCase):
         with self.assertRaises(FileFormatError):
             read_charge(self.write(text.replace("c_sweep_n_1 = ", "c_sweep_n_1 = x")), differences,
                         (side(), side()))
-        with self.assertRaises(FileFormatError):
-            read_charge(self.write(text.replace("c_hold_p_2 = ", "c_hold_p_2 = x")), differences,
-                        (side(), side()))
-        without_hold = "".join(line + "\n" for line in text.splitlines() if not line.startswith("c_hold"))
-        with self.assertRaises(FileFormatError):
-            read_charge(self.write(without_hold), differences, (side(), side()))
 
 
 if __name__ == "__main__":
