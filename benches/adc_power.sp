@@ -68,9 +68,9 @@ XLVALID valid 0 cparasitic c=8f
 * of the first conversion to the same point of the second. The first conversion
 * has no DAC return and no VALID fall at its start, so the window takes the
 * return, the switch turn-on and the preamp turn-off at the edge that ends the
-* conversion, and the VALID fall one clock later. The preamp is enabled at the
-* SAMPLE fall inside the window and is off at both of its ends, and every event
-* at its edges settles within the 10 ns quarter clock.
+* conversion, and the VALID fall one clock later. The preamp wakes on the rising
+* edge of cycle 1 inside the window and is off at both of its ends, and every
+* event at its edges settles within the 10 ns quarter clock.
 .param tsample = {10.5n + 2.5*tclk}
 .param tfrom = {tsample + 1.25*tclk}
 .param tto = {tfrom + 12*tclk}

@@ -54,8 +54,9 @@ set_input_delay -clock clk -min 0.5 [get_ports {rst_n start}]
 set_output_delay -clock cmp_clk -max 15.0 [get_ports {sample dacp* dacn*}]
 set_output_delay -clock cmp_clk -min 0.0 [get_ports {sample dacp* dacn*}]
 
-# The preamp enable rises on the falling edge half a clock before the first
-# comparison, and the preamp gets 15 ns of that half period to settle.
+# The preamp enable rises on the rising edge a clock before the first comparison
+# and falls on the falling edge of the last decision. Like the DAC bits, it is
+# held within 15 ns of an edge.
 set_output_delay -clock cmp_clk -max 15.0 [get_ports cmp_en]
 set_output_delay -clock cmp_clk -min 0.0 [get_ports cmp_en]
 
