@@ -398,6 +398,52 @@ fix that is in the design now.
 - **A CMP_EN raised early or late passed the logic bench** (review finding P6).
   The bench now checks the enable before every rising edge against its contract.
 
+## Power cut
+
+The routed controller drew about 65 uW of the 134.7 uW at tt, and the preamp about
+47 uA from VREF at all times. Each entry below is one change and what it met.
+
+- **Thirty clock inverters.** Yosys already put the falling-edge flip-flops behind
+  one shared inverter. The stock CTS step `repair_clock_inverters` then cloned it
+  next to every register. `set_dont_touch` on the inverter made CTS stop
+  (ODB-0370), so `flow/pre_cts.tcl` leaves that step out, and two kit inverters
+  (`sg13g2_inv_1`, instantiated by name, with a model for Icarus in
+  `rtl/sg13g2_inv_1.sv`) take at most eight loads each, because CTS does not buffer
+  below them.
+- **Clock tree buffers.** CTS picked buf_4 and buf_8. With `CTS_BUF_LIST` set to
+  buf_1 the clock network drew 8.8 uW in place of 28.0 uW at tt.
+- **DOUT loaded every clock.** DOUT now loads only on the falling edge in cycle 11,
+  through kit clock gates. One gate for ten flip-flops broke the fanout limit of 8
+  in `6_finish.rpt`, so there are two of five. DOUT takes bits 9 to 1 from the P
+  plates, which hold their complement until the last decision, and the result
+  register is gone. The arming and idle states moved into the cycle register.
+  The controller has 27 flip-flops in place of 39 and 181 cells in place of 277,
+  with 9 hold buffers that the flow added for the DOUT capture.
+- **Preamp woken after hold entry.** With the enable rising on the falling edge in
+  cycle 1, with the SAMPLE fall, the preamp current started 2 to 4 ns after the
+  switch had opened, and the input pair drew its channel charge from the held
+  plates. The held difference at the first comparison shrank by 0.35% (-847.1 mV
+  for -850.1 mV at the pins), and `sampled_differential` read 1.48 LSB against its
+  0.5 LSB at tt (`adc_dc`, tt, on the four drawn blocks then extracted). The
+  codes moved inwards by one or two, and the INL at the eight inputs fell from
+  0.227 to 0.036 LSB, because the off-state input capacitance is flat against the
+  TOP difference (within 1.5 fF over +-1 V in the model's sweep, against 15 fF with
+  the preamp on). The model with the preamp off at sampling gave inl_systematic of
+  0.050, 0.042 and 0.067 LSB at tt, slow_cold and fast_hot, against 0.25, 0.26 and
+  0.315 LSB. We did not take it, because the own row that holds the sampled
+  difference to 0.5 LSB cannot tell this charge from a sampling error. The enable
+  now rises on the rising edge that starts cycle 1, half a clock before the SAMPLE
+  fall, so the input source supplies that charge, and falls on the falling edge in
+  cycle 11 with the last decision. The preamp is off for 1.5 of every 12 clocks
+  (`sampled_differential` 0.063 LSB at tt). An enable from the falling edge in
+  cycle 0 gave the same figure for about 1.8 uW more.
+- **Preamp pulsed for each decision.** Not tried. The preamp settles to 0.4% of its
+  gain in about 10 ns at slow_cold after a wake (a scratch deck of the preamp and
+  latch, 1 mV in), and each decision has 20.8 ns after its DAC move. It would need
+  an off edge about 2 ns after each latch clock, which no clock edge gives.
+- **Power window.** The window moved to a quarter clock after the falling edge of
+  cycle 0, so that it holds the VALID fall as well.
+
 ## Run time and solver tolerance
 
 - **One eight-input run took 194 CPU seconds at tt**, over the plan's three CPU
