@@ -429,8 +429,8 @@ The routed controller drew about 65 uW of the 134.7 uW at tt, and the preamp abo
   0.227 to 0.036 LSB, because the off-state input capacitance is flat against the
   TOP difference (within 1.5 fF over +-1 V in the model's sweep, against 15 fF with
   the preamp on). The model with the preamp off at sampling gave inl_systematic of
-  0.050, 0.042 and 0.067 LSB at tt, slow_cold and fast_hot, against 0.25, 0.26 and
-  0.315 LSB. We did not take it, because the own row that holds the sampled
+  0.050, 0.042 and 0.067 LSB at tt, slow_cold and fast_hot, against 0.315 LSB at
+  fast_hot with it on (the sign-off run on d4caf80). We did not take it, because the own row that holds the sampled
   difference to 0.5 LSB cannot tell this charge from a sampling error. The enable
   now rises on the rising edge that starts cycle 1, half a clock before the SAMPLE
   fall, so the input source supplies that charge, and falls on the falling edge in
