@@ -39,15 +39,16 @@ The power bench runs it as its routed netlist on the kit's cell transistors.
 | cell | ports | contents | drawn |
 |---|---|---|---|
 | `cdac_half` | TOP XL BM4..BM0 BL4..BL0 VSS | 63 units of 7 x 7 um, Ca and a dummy ring | `layout/cdac_half.py` |
-| `bootstrap_sw` | VDD VREF VSS SAMPLE IN TOP CROSS BODY BOTTOM | bootstrapped NMOS switch in an isolated p-well, 385 fF boost capacitor charged from VREF, cross capacitor to the other TOP | `layout/bootstrap_sw.py` |
+| `bootstrap_sw` | VDD VREF VSS SAMPLE IN TOP CROSS BODY BOTTOM BOOST | bootstrapped NMOS switch in an isolated p-well, 385 fF boost capacitor charged from VREF, cross capacitor to the other TOP | `layout/bootstrap_sw.py` |
 | `preamp` | VDD VREF VSS EN INP INN OUTP OUTN | resistively loaded NMOS pair, bias and loads from VREF, gain 4.0 to 4.9 | `layout/preamp.py` |
 | `strongarm` | VDD VSS CLK INP INN Q QB | StrongARM latch with a NAND hold latch | `layout/strongarm.py` |
 | `xl_reset` | VDD VSS VREF SAMPLE XL | transmission gate from XL to its hold rail | `layout/xl_reset.py` |
 | `cdac_driver` | VREF VSS D9..D0 B9..B0 | ten inverters from VREF, sized per weight | `layout/cdac_driver.py` |
 | `decap` | VDD VREF VSS | 100 pF PMOS decoupling on each supply | `layout/decap.py` |
 
-BODY and BOTTOM are the switch's two isolated p-wells. They are ports so that the
-level above can carry the wells' junctions, which the extraction does not give.
+BODY and BOTTOM are the switch's two isolated p-wells and BOOST the n-well of its
+boost-side PMOS. They are ports so that the level above can carry the wells'
+junctions, which the extraction does not give.
 `blocks/comparator.sp` and `blocks/pitsa_core.sp` are the levels above. The core
 carries the estimated loads of the routes between blocks as kit `cparasitic`
 elements.
@@ -141,9 +142,11 @@ script draws.
 `layout/bootstrap_sw.py` draws the switch as one row of devices in their wells:
 the main, body and boost-path devices in one isolated p-well (BODY), the devices
 sourced at the bottom node in another (BOTTOM), the boost-side PMOS in an n-well on
-the boost node, and the MIM capacitors above, with the boost capacitor's bottom
-plate on the bottom node. The junctions of the two p-wells, 33 and 57 um^2, stand
-in `pitsa_core.sp` as 34 and 56 fF, the kit's isolbox device at 0.6 V.
+the boost node (BOOST), and the MIM capacitors above, with the boost capacitor's
+bottom plate on the bottom node. The junctions of the two p-wells, 62.9 and
+98.1 um^2, stand in `pitsa_core.sp` as 60 and 92 fF (the kit's isolbox device at
+0.6 V), and that of the 12.7 um^2 n-well as 10 fF to VSS (the kit's n-well to
+substrate junction at 1.0 V).
 
 ![preamp layout](doc/plots/preamp.png)
 
@@ -217,8 +220,12 @@ The controller's contract with the analog core:
 |---|---|
 | SAMPLE | rises on the falling clock edge in cycle 11, falls on the falling edge in cycle 1 |
 | CMP_CLK | CLK gated by the kit's `sg13g2_lgcp_1`, pulses in cycles 2 to 11 only |
-| CMP_EN | low in reset, high from the third rising edge after reset is released (the edge that starts the first cycle 0) until the next reset |
-| DACP, DOUT, VALID | change on falling clock edges |
+| CMP_EN | low in reset and idle, rises on the rising edge that starts cycle 1 (half a clock before the SAMPLE fall), falls on the falling edge in cycle 11 with the last decision |
+| DACP, VALID | change on falling clock edges |
+| DOUT | loads on the falling edge in cycle 11 only, through two `sg13g2_lgcp_1` gates |
+
+The falling-edge registers share two kit inverters (`sg13g2_inv_1`) of at most
+eight loads each, instantiated by name like the clock gates.
 
 `flow/run.sh` runs the kit's stock OpenROAD flow (`$FLOW_HOME`) on
 sg13g2_stdcell with `flow/config.mk` and `flow/sar_ctrl.sdc`: 24 MHz, a generated
@@ -226,19 +233,22 @@ clock on `cmp_clk`, and input and output delays from the analog core's timing.
 `flow/bench.sh` is the `flow` bench. It runs the flow on one thread, times the
 routed result with OpenROAD at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C)
 Liberty corners with a 5% derate, one corner a session, prints the setup and hold
-slack of the clock gate's enable, counts the clock-gate cells and every endpoint
+slack of the three clock gates' enables, counts the clock-gate cells and every endpoint
 that the timer leaves unconstrained other than the cmp_clk port, reads the route
 violations, and checks that `flow/sar_ctrl_cells.sp` is current.
 `flow/cells_netlist.py` types that file out of the routed result (generated, not
 edited by hand): the kit's cells as SPICE instances and one lumped `cparasitic`
 a net with its routed wire capacitance. `adc_power` runs it in place of d_cosim,
-from the same VDD. `rtl/sg13g2_lgcp_1.sv` is a behavioural model of the kit's
-clock-gate cell for Icarus and d_cosim only; the flow takes the kit's cell.
+from the same VDD. `rtl/sg13g2_lgcp_1.sv` and `rtl/sg13g2_inv_1.sv` are
+behavioural models of the kit's clock-gate cell and inverter for Icarus and d_cosim
+only; the flow takes the kit's cells. `flow/pre_cts.tcl` leaves out the stock
+`repair_clock_inverters` step, which would clone the shared clock inverters next to
+every register, and the clock tree is built from `sg13g2_buf_1`.
 
 ## Set-up
 
-The project needs `signoff`, the sign-off command of this workplace, and only its
-last line SIGNOFF PASS means signed off. It also needs ngspice 45 built with d_cosim
+The project needs `signoff`, the sign-off command installed on the machine. Only
+its last line SIGNOFF PASS means signed off. It also needs ngspice 45 built with d_cosim
 and its Icarus bridge (`ivlng`), Icarus Verilog 13, Python 3 with NumPy, KLayout
 with its Python module (`klayout.db`), Magic and Netgen, OpenROAD and Yosys with
 OpenROAD-flow-scripts under `$FLOW_HOME`, and the IHP SG13G2 PDK under `$PDK_ROOT`.
@@ -301,7 +311,7 @@ half of the CPU time, and a looser tolerance stopped it.
 | `blocks/` | one SPICE subcircuit a block, the levels above and the Ca sizing |
 | `benches/` | ngspice decks, `converter.inc` (clock, controller and core), `residue.inc`, `endpoint.py` |
 | `model/` | the converter model and its command bench |
-| `rtl/` | controller, its d_cosim wrapper and the clock-gate cell's simulation model |
+| `rtl/` | controller, its d_cosim wrapper and the simulation models of the two kit cells it instantiates |
 | `tb/` | the controller's self-checking testbench, reset test and their bench script |
 | `flow/` | the controller's flow configuration, SDC and scripts, and its generated netlist on kit cells |
 | `layout/` | one layout script a drawn block and the own rule script |
