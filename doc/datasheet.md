@@ -52,8 +52,10 @@ resistors, capacitors and bipolars at wcs) and fast_hot (ff, 1.32 V, 85 C, bcs).
 |---|---|
 | 11 of the previous conversion, falling edge | SAMPLE rises, the DAC returns to the sampling code (DACP = 10_0000_0000), DOUT and VALID are registered |
 | 0 to 1 | tracking for two clocks (83 ns), XL held at the rail of its own LSB plates |
+| 1, rising edge | CMP_EN rises and the preamp wakes, so that the input source supplies its input charge |
 | 1, falling edge | SAMPLE falls, 20.8 ns before the first comparison |
 | 2 to 11 | CMP_CLK pulses once a cycle. The latch decides while CLK is high, the decision is registered on the falling edge and the next trial bit is set, and the DAC settles in the low half |
+| 11, falling edge | the last decision is registered and CMP_EN falls, so the preamp is off for 1.5 of every 12 clocks |
 
 After reset is released the controller arms for two clocks with SAMPLE low, so
 the boost capacitors are charged before the first sample. DOUT changes on the
