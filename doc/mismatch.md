@@ -49,10 +49,11 @@ summary was typed out. The comparator part ran as it stands.
 The comparator part was run again once the controller woke the preamp a clock
 before the first decision, and the comparator bench decides half a clock after a
 wake: `signoff sim signoff/mismatch/mismatch.toml comparator --corner tt --samples 30`
-on the tree of commit 89235a1, with the preamp and the latch extracted. It gave
+on the tree of commit 5c7148a, with the preamp and the latch extracted. It gave
 -0.34 mV mean and 4.97 mV sigma (-12.69 to +6.64 mV), mean - 3 sigma -15.26 mV and
 mean + 3 sigma +14.58 mV, so the wake leaves the offset as it was within 0.02 mV a
-seed. The `adc_dc` part was not run again.
+seed. The `adc_dc` part was not run again. The comparator bench and both blocks are
+the same in later commits.
 
 ## Summary as typed out by the script (generated)
 
