@@ -52,8 +52,8 @@ wake: `signoff sim signoff/mismatch/mismatch.toml comparator --corner tt --sampl
 on the tree of commit 5c7148a, with the preamp and the latch extracted. It gave
 -0.34 mV mean and 4.97 mV sigma (-12.69 to +6.64 mV), mean - 3 sigma -15.26 mV and
 mean + 3 sigma +14.58 mV, so the wake leaves the offset as it was within 0.02 mV a
-seed. The `adc_dc` part was not run again. The comparator bench and both blocks are
-the same in later commits.
+seed. The `adc_dc` part was not run again. Later commits change no device or
+source of the comparator bench, only one of its comments.
 
 ## Summary as typed out by the script (generated)
 
