@@ -34,28 +34,36 @@ FINGER_PITCH = 0.51
 FIRST_STRIP = 0.15          # strip centre from the Activ edge
 FIRST_GATE = 0.34           # poly edges from the Activ edge
 GATE = 0.13
-NMOS_FINGER, PMOS_FINGER = 0.5, 1.5
+
+# COLUMNS
+# One column a bit, as in the schematic: fingers, NMOS and PMOS finger widths
+# (um). The MSB and LSB halves are the same cell. Magic extracts every finger as
+# a device of its own, and each device costs the converter benches a model
+# evaluation at every iteration, so the two large columns take few wide fingers:
+# two of 1 and 3 um for the 16-unit plate, one for the 8-unit plate (24 devices a
+# driver instead of 36 with 0.5 and 1.5 um fingers). The drain area on the plate
+# stays the same or less.
+HALF = ((2, 1.0, 3.0), (1, 1.0, 3.0), (1, 0.5, 1.5), (1, 0.5, 1.5), (1, 0.5, 1.5))
+BITS = ((9, 8, 7, 6, 5), (4, 3, 2, 1, 0))
+NMOS_FINGER = max(column[1] for column in HALF)
+PMOS_FINGER = max(column[2] for column in HALF)
 
 # FLOOR PLAN
 # Rows from the bottom: substrate tie (VSS), NMOS, gate bar, drain bar, PMOS,
 # n-well tie (VREF). D leaves downwards on Metal2 from a gate pad left of each
-# column, B upwards from the drain bar, so the array sits above the block.
+# column, B upwards from the drain bar, so the array sits above the block. The
+# rows take the widest fingers; narrower ones start at the same row edge.
 TIE_Y, TIE_LENGTH = 0.0, 0.78
 NMOS_Y = 1.3
-BAR_Y = 2.15                # gate bar and pad centre
-DRAIN_Y = 2.6               # drain bar centre
-PMOS_Y = 3.0
-WELL_TIE_Y, WELL_TIE_LENGTH = 5.3, 1.0      # 1 um keeps the tie's nBuLay legal (NBL.a)
+BAR_Y = NMOS_Y + NMOS_FINGER + 0.35         # gate bar and pad centre
+DRAIN_Y = BAR_Y + 0.45                      # drain bar centre
+PMOS_Y = DRAIN_Y + 0.4
+WELL_TIE_Y, WELL_TIE_LENGTH = PMOS_Y + PMOS_FINGER + 0.8, 1.0  # 1 um keeps the tie's nBuLay legal (NBL.a)
 WELL_MARGIN = 0.31
 PSD_MARGIN = 0.3
 PAD_X = -0.25               # gate pad centre from the column's Activ edge
 COLUMN_GAP = 1.0            # Activ to Activ between columns
 EDGE = 0.8                  # rails beyond the outer columns
-
-# One column a bit, fingers of NMOS 0.5 um and PMOS 1.5 um, as in the schematic.
-# The MSB and LSB halves are the same cell.
-HALF = (4, 2, 1, 1, 1)
-BITS = ((9, 8, 7, 6, 5), (4, 3, 2, 1, 0))
 
 
 class Canvas:
@@ -109,15 +117,16 @@ def activ_width(fingers):
     return fingers * FINGER_PITCH + 0.3
 
 
-def draw_column(canvas, fingers):
-    column = Sheet(canvas, canvas.layout.create_cell(f"cdac_driver_column_{fingers}"))
-    nmos = canvas.pcell("nmos", w=f"{fingers * NMOS_FINGER:g}u", l=f"{GATE:g}u", ng=fingers)
-    pmos = canvas.pcell("pmos", w=f"{fingers * PMOS_FINGER:g}u", l=f"{GATE:g}u", ng=fingers)
+def draw_column(canvas, fingers, nmos_finger, pmos_finger):
+    name = f"cdac_driver_column_{fingers}x{nmos_finger:g}_{pmos_finger:g}".replace(".", "p")
+    column = Sheet(canvas, canvas.layout.create_cell(name))
+    nmos = canvas.pcell("nmos", w=f"{fingers * nmos_finger:g}u", l=f"{GATE:g}u", ng=fingers)
+    pmos = canvas.pcell("pmos", w=f"{fingers * pmos_finger:g}u", l=f"{GATE:g}u", ng=fingers)
     column.place(nmos, 0, NMOS_Y)
     column.place(pmos, 0, PMOS_Y)
     strips = [FIRST_STRIP + index * FINGER_PITCH for index in range(fingers + 1)]
     gates = [FIRST_GATE + index * FINGER_PITCH for index in range(fingers)]
-    nmos_top, pmos_top = NMOS_Y + NMOS_FINGER, PMOS_Y + PMOS_FINGER
+    nmos_top, pmos_top = NMOS_Y + nmos_finger, PMOS_Y + pmos_finger
 
     # GATES
     # Each finger runs on from the NMOS into the PMOS, and one bar below the
@@ -147,17 +156,17 @@ def draw_column(canvas, fingers):
 
 def draw(canvas):
     top = Sheet(canvas, canvas.top)
-    columns = {fingers: draw_column(canvas, fingers) for fingers in set(HALF)}
+    columns = {column: draw_column(canvas, *column) for column in set(HALF)}
 
     # HALF
     half = Sheet(canvas, canvas.layout.create_cell("cdac_driver_half"))
     outputs = []
     x = 0.0
-    for fingers in HALF:
-        cell, drain = columns[fingers]
+    for column in HALF:
+        cell, drain = columns[column]
         half.place(cell, x, 0)
         outputs.append((x + PAD_X, x + drain))
-        x += activ_width(fingers) + COLUMN_GAP
+        x += activ_width(column[0]) + COLUMN_GAP
     half_pitch = x
 
     # BITS 9 TO 0, LEFT TO RIGHT
