@@ -278,6 +278,27 @@ fix that is in the design now.
   settling (8.74 ns at slow_cold) is the N side's sampling code, where nine plates
   rise at once and VREF recovers through 10 ohm into the decoupling. One MSB move
   alone takes 7.9 to 8.1 ns.
+- **Driver drawn with fewer, wider fingers.** With every leaf extracted, the two
+  drivers were 72 of the converter's 279 transistor instances, because Magic
+  writes each of the 4- and 2-finger columns as 4 and 2 devices. The 16-unit
+  columns are now two fingers of 1 and 3 um round one B drain and the 8-unit
+  columns one finger of 1 and 3 um, so a driver extracts to 24 devices (LVS still
+  matches 20 after merging). The B drain keeps its area on the 16-unit plate (1.14
+  um^2, less perimeter) and gains 0.45 um^2 on the 8-unit plate. Wider NMOS fingers
+  are stronger: at slow_cold and 50 mV the 16-unit NMOS is 466 ohm against 508,
+  the PMOS 521 against 512, so the NMOS is now about 10% below the PMOS.
+  `plate_settling` moved from 8.72 to 8.80 ns at slow_cold, the area from 158 to
+  179 um^2. `adc_dc` at tt ran 7.4% faster beside the unchanged netlist (215 s
+  against 233 s, the same 160.4 to 160.6 thousand iterations), and no code moved
+  at any corner (residues within 0.017 LSB in `adc_dc`, 0.010 LSB in `adc_supply`,
+  0.024 LSB in `adc_powerup` at fast_hot, where the same fingers merged into one
+  instance each, a purely numerical change, also moved 0.024 LSB).
+- **Decoupling fingers stay as they are.** Its 32 extracted devices are 11% of
+  the converter's, but fewer fingers for the same 8192 um^2 a supply mean longer
+  fingers, and either the gate poly (256 um fingers: about 4.7 ohm against 1.2)
+  or the channel (8 um length: about 9 ohm against 2.3, and 0.8 ns of channel RC)
+  takes four times the series resistance, which neither the model nor the
+  extraction would show.
 
 ## Benches
 
@@ -507,9 +528,49 @@ The routed controller drew about 65 uW of the 134.7 uW at tt, and the preamp abo
   finger as a device, so the drivers carry 36 devices a side against 20 in the
   schematic and the decoupling 32 against 2 in its earlier schematic (16 in the
   one that matches the layout). The converter benches take those three from their
-  schematics until the run is cheaper.
+  schematics until the run is cheaper. (The two CI runs had two loads; side by
+  side the cost was 19%, and the benches take all seven extractions again.)
 - **A longer largest step saved nothing.** `adc_dc` at tt with the largest time
   step at 3 ns in place of 1 ns (a scratch copy, run beside the unchanged bench on
   the same machine) took 310 s against 319 s, with the same eight codes and the
   sampled differential moved from 0.047 to 0.062 LSB at the upper input: the
   clock and DAC edges set the step, not the bound. The bound stays at 1 ns.
+- **All seven leaves extracted, counted with `rusage all`.** On the tree of 8586dd7 with the
+  driver, XL reset and decoupling extracted (a scratch copy of each deck with
+  `rusage all` after `tran`, run through `signoff sim ... --samples 0 -j 1`):
+  `adc_dc` 160,388 iterations and 60,199 time points (20,168 rejected) at tt,
+  160,247 and 58,478 (19,586) at slow_cold, 164,618 and 63,013 (21,425) at
+  fast_hot, 1,305 equations; `adc_supply` at tt 343,619 and 134,097 (44,361),
+  1,329 equations; `adc_powerup` 72 to 76 thousand iterations at each corner.
+  Codes 64 to 959 at tt, supply 508, 512 and 516 with no shift, start-up 543
+  three times at each corner. `adc_power` at tt took 567 s beside three other
+  runs, within its 30 minutes, at 134.64 uW.
+- **Where the time points go.** A scratch run of `adc_dc` at tt that saved every
+  node voltage put 45% of the accepted points within 3.5 ns after a clock edge
+  (the clock buffer, the controller's outputs 1.2 ns later, the latch and the
+  drivers; median step 22 to 33 ps) and 55% in the rest of each half period
+  (median about 100 ps). There VDD rings at about 500 MHz for some 12 ns (1 nH and
+  1 ohm into 100 pF whose series resistance no model carries), and through the
+  well junctions (34 and 56 fF to VDD in that run) it moves the switch's body and bottom nodes
+  by 0.1 to 0.3 mV about 0 V. A truncation estimate per node voltage names those
+  two nodes at most of the tail points. Their charges are tiny, so `chgtol` sets
+  their tolerance, and a larger one cuts the count at once: 2e-14 by 15%, 4e-14 by
+  30%, 1e-13 by 45%.
+- **No solver setting was kept.** Each one that cut the count moved the samples of
+  the outer inputs (the first comparison of their conversions) by more than the
+  0.02 LSB allowed, and away from a gear run at reltol 1e-5, which at fast_hot
+  lies 0.022 LSB outside the gear run at 1e-4 while they lie 0.046 to 0.050 LSB
+  inside it. Trapezoidal integration took 23 to 25% fewer iterations in `adc_dc`
+  and `adc_supply` with no code moved, but moved a residue by 0.036 LSB at
+  fast_hot; with `xmu` 0.4, 30% fewer and 0.031 LSB; `chgtol` 2e-14, 15% fewer and
+  0.025 LSB at fast_hot; 4e-14 and 1e-13, 30% and 45% fewer and 0.043 and 0.044 LSB
+  at tt. `maxord=3` changed no count, and 200 ps bridge edges in place of 100 ps
+  cost 0.9% more iterations.
+- **The decoupling's series resistance would cut a third.** With the estimate of
+  `blocks/decap.sp` (3.5 ohm on VDD, 4 ohm on VREF) in series with the
+  decoupling, in a scratch copy of the core, the VDD ring dies within a few ns:
+  `adc_dc` took 31 to 32% fewer iterations and 41 to 43% fewer time points at
+  every corner, `adc_supply` 40% and 50% fewer at tt, with the same codes and the
+  residues within 0.020 LSB. But the ripple on the chip's VDD moves, 1.1 to
+  2.9 mV clean and 70.8 to 48.6 mV in the square-wave phase, so it changes what
+  the supply row judges and is not taken here.
