@@ -275,9 +275,13 @@ slips in a scratch copy of the controller.
      - Power at fast_hot is 170.0 uW against the plan's budget of 150 uW, because
        the routed controller takes 85.5 uW against about 30 uW in the budget.
      - Minor
-     - None. The row is 400 uW at tt, where the converter takes 135.4 uW. The
-       controller's budget was set before it was synthesized. At tt it takes
-       65.3 uW, with 39 flip-flops, a latch and 12 clock-tree buffers at 24 MHz.
+     - The row is 400 uW at tt, where the converter took 135.4 uW. The
+       controller's budget was set before it was synthesized, when it took
+       65.3 uW with 39 flip-flops, a latch and 12 clock-tree buffers at 24 MHz.
+       Since the power cut (design notes, "Power cut") it has 27 flip-flops,
+       shared clock inverters, buf_1 clock buffers and a gated DOUT clock, the
+       preamp is off for 1.5 of every 12 clocks, and the converter takes 125.8 uW
+       at fast_hot.
      - ``adc_power`` at fast_hot outside CI (datasheet).
    * - P5
      - In the bit-weight transient, the inputs sampled to cross the B8 carry
@@ -292,11 +296,13 @@ slips in a scratch copy of the controller.
      - The logic bench passes a controller that raises CMP_EN on the first clock
        after reset instead of the third.
      - Minor
-     - CMP_EN's timing is the controller's contract: low in reset, high from the
-       third rising edge after reset is released, which starts the first cycle 0,
-       and high until the next reset. The bench checks it before every rising edge.
-     - ``logic`` (row ``logic_bench``). A scratch copy raising it on the first edge
-       gave 10 failures, and one raising it two clocks late gave 15.
+     - CMP_EN's timing is the controller's contract: low in reset and idle,
+       high from the rising edge that starts cycle 1 to the falling edge in
+       cycle 11. The bench checks it before every rising and falling edge, and
+       that it rises only on rising edges and falls only on falling edges.
+     - ``logic`` (row ``logic_bench``). Scratch copies that raised it on the
+       falling edge in cycle 1 or held it through cycle 11 gave 914 and 908
+       failures.
 
 Review of the finished specification
 ------------------------------------
