@@ -43,7 +43,7 @@ XCBOT bottom VSS cap_cmim w=3.65u l=3.65u  ; 20 fF, halves that rise; IN charges
 * node sat 1.32 V above the bottom plate at the top of the supply range, and the CTRL
 * lag at sampling start put 1.53 V on XGATEUP at ss and -20 C.
 XCHARGE boost gate VREF boost sg13_lv_pmos w=0.3u l=0.3u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u  ; still refills 385 fF from 0 V to 95% of VREF 35 ns after VREF is up at slow_cold, within the first 41.7 ns clock
-XBOTTOM bottom release VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; takes the bottom plate below 50 mV 1.9 to 2.8 ns after SAMPLE falls at fast_hot and 4.5 to 7.0 ns at slow_cold, the later the higher IN, and the gate with it within 0.15 ns
+XBOTTOM bottom release VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; takes the bottom plate below 50 mV 2.0 to 3.2 ns after SAMPLE falls at fast_hot and 5.0 to 8.1 ns at slow_cold, the later the higher IN, and the gate with it within 0.15 ns
 
 * BOOST PATH
 XTOIN IN gate bottom body sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; lifts the bottom plate to within 50 mV of IN in 0.3 to 1.0 ns at fast_hot, 0.6 to 2.2 ns at slow_cold, isolated well
