@@ -246,9 +246,10 @@ fix that is in the design now.
   0.4 V at 0.53 and 1.60 ns, the bottom node is below 50 mV at 1.9 to 2.8 and 4.5 to
   7.0 ns (later the higher IN is), and the gate is below IN + 0.4 V by 0.14 and
   0.42 ns, so the order of events holds. With the p-well junctions at their drawn
-  sizes (above) the bottom node takes 2.0 to 3.2 and 5.0 to 8.1 ns (P side). At each hold entry the gate first rises by
-  80 to 93 mV before it falls, because its charge lifts the bottom node 0.12 to
-  0.17 V above IN and the boost node follows through XCB until XGATEUP is off.
+  sizes (above) the bottom node takes 2.0 to 3.2 and 5.0 to 8.1 ns (P side). At
+  each hold entry the gate first rises by 80 to 93 mV before it falls, because its
+  charge lifts the bottom node 0.12 to 0.17 V above IN and the boost node follows
+  through XCB until XGATEUP is off.
 
 ## Driver, XL reset and decoupling layout
 
