@@ -56,50 +56,54 @@ elements.
 ## Results
 
 The figures below come from the whole sign-off run of `.ci/run` on a clean clone
-of commit d4caf80 (`signoff run signoff/pitsa.toml`, report in
+of commit 445e813 (`signoff run signoff/pitsa.toml`, report in
 `build/signoff/pitsa/report.json`), which ended SIGNOFF PASS with every row met.
-Every converter bench and the model simulate the switch, the preamp, the latch
-and the DAC array from their extracted layouts, and the drivers, the XL reset and
-the decoupling from their schematics; the table says "drawn blocks" for that. The
-last three are drawn and signed off alone, but their extractions made a CI run
-32% longer, so the converter benches do not take them yet.
+Every converter bench and the model simulate all seven leaf blocks from their
+extracted layouts, and the power bench runs the routed controller on the kit's
+cell transistors. The table says "drawn blocks" for that.
 Rows marked own are the project's additions in `signoff/pitsa.toml`.
 `doc/datasheet.md` lists every row with its source.
 
 | row | limit | figure | corner | source | run |
 |---|---|---|---|---|---|
-| dnl_systematic | at most 0.5 LSB | 0.065 LSB | fast_hot | model, drawn blocks | `model` |
-| inl_systematic | at most 1 LSB | 0.315 LSB | fast_hot | model, drawn blocks | `model` |
-| dnl_mismatch_3sigma | at most 1 LSB | 0.442 LSB (500 arrays) | tt | model, drawn blocks | `model` |
-| model_agreement | at most 0.15 LSB | 0.0026 LSB | fast_hot | model against transistor bit weights | `model` |
+| dnl_systematic | at most 0.5 LSB | 0.063 LSB | fast_hot | model, drawn blocks | `model` |
+| inl_systematic | at most 1 LSB | 0.314 LSB | fast_hot | model, drawn blocks | `model` |
+| dnl_mismatch_3sigma | at most 1 LSB | 0.441 LSB (500 arrays) | tt | model, drawn blocks | `model` |
+| model_agreement | at most 0.15 LSB | 0.0021 LSB | fast_hot | model against transistor bit weights | `model` |
 | sndr_nyquist (stretch) | at least 58 dB | 60.3 dB | tt | model, noise an estimate | `model` |
 | eight_inputs_typical | at most 2 LSB | 0.71 LSB | tt | drawn blocks | `adc_dc` |
 | eight_inputs | at most 4 LSB | 0.71 LSB (worst) | tt | drawn blocks | `adc_dc` |
 | eight_inputs_mismatch | at most 4 LSB | 0.86 LSB (worst of 5 seeds) | tt | drawn blocks | `adc_dc` |
-| eight_input_inl (own) | at most 0.5 LSB | 0.256 LSB | fast_hot | drawn blocks | `adc_dc` |
+| eight_input_inl (own) | at most 0.5 LSB | 0.254 LSB | fast_hot | drawn blocks | `adc_dc` |
 | endpoint_codes (own) | at most 40 LSB | 9 LSB | slow_cold | drawn blocks | `adc_dc` |
-| sampled_differential (own) | at most 0.5 LSB | 0.090 LSB | slow_cold | drawn blocks | `adc_dc` |
+| sampled_differential (own) | at most 0.5 LSB | 0.092 LSB | slow_cold | drawn blocks | `adc_dc` |
 | supply_square_wave | at most 1 LSB | 0 LSB at every corner | | drawn blocks | `adc_supply` |
-| supply_square_wave_mismatch (own) | at most 1 LSB | 1 LSB at one of 5 seeds, 0 at the others | tt | drawn blocks | `adc_supply` |
+| supply_square_wave_mismatch (own) | at most 1 LSB | 0 LSB at every seed | tt | drawn blocks | `adc_supply` |
 | supply_reference (own) | at most 8 LSB | 0 LSB at every corner | | drawn blocks | `adc_supply` |
 | startup | at most 1 LSB | 0 LSB at every corner | | drawn blocks | `adc_powerup` |
 | startup_reference (own) | at most 40 LSB | 0.90 LSB | every corner | drawn blocks | `adc_powerup` |
-| power | at most 400 uW | 134.7 uW | tt | drawn blocks, routed controller on kit cells | `adc_power` |
+| power | at most 400 uW | 99.5 uW | tt | drawn blocks, routed controller on kit cells | `adc_power` |
 | power_reference (own) | at most 8 LSB | 2.6 LSB | tt | the same | `adc_power` |
 | cpm_ratio | at most 0.08 | 0.0300 | fast_hot | drawn blocks | `cdac_ac` |
-| ca_step (own) | at most 0.25 LSB | 0.0085 LSB | fast_hot | drawn blocks | `cdac_ac` |
-| ron (own) | at most 300 ohm | 237 ohm | slow_cold | drawn blocks | `bootstrap` |
+| ca_step (own) | at most 0.25 LSB | 0.0063 LSB | fast_hot | drawn blocks | `cdac_ac` |
+| ron (own) | at most 300 ohm | 242 ohm | slow_cold | drawn blocks | `bootstrap` |
 | device_voltage (own) | at most 1.5 V | 1.352 V | fast_hot | drawn blocks | `bootstrap` |
 | wake_gate (own) | at most 100 mV | 0.0006 mV | fast_hot, 1.32 V | drawn blocks | `bootstrap` |
-| pedestal_difference (own) | at most 1 mV | 0.107 mV | slow_cold | drawn blocks | `bootstrap` |
-| resolve_time (own) | at most 5 ns | 0.91 ns | slow_cold | drawn blocks | `comparator` |
+| pedestal_difference (own) | at most 1 mV | 0.108 mV | slow_cold | drawn blocks | `bootstrap` |
+| resolve_time (own) | at most 5 ns | 0.91 ns | slow_cold | drawn blocks, half a clock after a preamp wake | `comparator` |
 | preamp_gain_low, _high (own) | 4 to 5 | 4.016 to 4.882 | fast_hot, slow_cold | drawn blocks | `comparator` |
 | comparator_noise (own) | at most 300 uV | 250 uV | fast_hot | drawn blocks, an estimate from .noise | `comparator` |
-| driver_settling (own) | at most 15 ns | 7.47 ns | slow_cold | driver schematic, drawn array | `driver` |
-| setup and hold slack | at least 0 ns | 5.07 / 0.201 ns slow, 5.39 / 0.120 ns fast | Liberty corners, 5% derate | routed controller | `flow` |
-| gating_slack_slow, _fast (own) | at least 0 ns | 0.830 ns, 0.308 ns | Liberty corners | routed controller | `flow` |
+| driver_settling (own) | at most 15 ns | 7.48 ns | slow_cold | drawn blocks | `driver` |
+| setup and hold slack | at least 0 ns | 4.12 / 0.375 ns slow, 5.00 / 0.142 ns fast | Liberty corners, 5% derate | routed controller | `flow` |
+| gating_slack_slow, _fast (own) | at least 0 ns | 19.33 ns, 20.10 ns | Liberty corners | routed controller, three clock gates | `flow` |
 | unconstrained_endpoints (own) | 0 | 0 | | routed controller | `flow` |
 | logic_bench, logic_reset | 0 | 0 failures, 0 unknown bits | | RTL in Icarus | `logic` |
+
+Against the run on d4caf80, the power fell from 134.7 to 99.5 uW at tt: the
+controller from 65.1 to 35.3 uW and VREF from 64.2 to 58.6 uW (design notes,
+"Power cut"). The INL rows did not move, because the preamp is on at the
+sampling instant as before (0.314 against 0.315 LSB in the model, 0.254 against
+0.256 LSB at the eight inputs, both at fast_hot).
 
 ## The drawn blocks
 
@@ -113,10 +117,10 @@ spacing rules on all seven (`make rules`).
 | block | configuration | bounding box | wiring, extracted | LVS | own row | tt | slow_cold | fast_hot |
 |---|---|---|---|---|---|---|---|---|
 | `cdac_half` | `signoff/cdac.toml` | 173.76 x 53.98 um | 468.5 fF | 64 devices, 13 ports | cpm_ratio | 0.0077 | 0.0071 | 0.0084 |
-| `bootstrap_sw` | `signoff/bootstrap.toml` | 53.70 x 39.54 um | 92.3 fF | 24 devices, 9 ports | ron (at most 300 ohm) | 211 ohm | 240 ohm | 205 ohm |
+| `bootstrap_sw` | `signoff/bootstrap.toml` | 53.70 x 39.54 um | 92.3 fF | 24 devices, 10 ports | ron (at most 300 ohm) | 217 ohm | 251 ohm | 210 ohm |
 | `preamp` | `signoff/preamp.toml` | 32.34 x 23.13 um | 51.7 fF | 13 devices, 8 ports | preamp_gain (4 to 5) | 4.479 | 4.882 | 4.016 |
 | `strongarm` | `signoff/strongarm.toml` | 11.66 x 17.09 um | 22.2 fF | 27 devices, 7 ports | latch_resolve_time (at most 5 ns) | 0.71 ns | 1.40 ns | 0.48 ns |
-| `cdac_driver` | `signoff/cdac_driver.toml` | 23.80 x 6.64 um | 17.1 fF | 20 devices, 22 ports | plate_settling (at most 15 ns) | 7.33 ns | 8.72 ns | 6.39 ns |
+| `cdac_driver` | `signoff/cdac_driver.toml` | 20.74 x 8.64 um | 17.9 fF | 20 devices, 22 ports | plate_settling (at most 15 ns) | 7.38 ns | 8.80 ns | 6.42 ns |
 | `xl_reset` | `signoff/xl_reset.toml` | 5.56 x 5.18 um | 3.0 fF | 5 devices, 5 ports | xl_settle (at most 70 ns) | 28.8 ns | 41.1 ns | 24.8 ns |
 | `decap` | `signoff/decap.toml` | 179.78 x 135.04 um | 1633 fF | 16 devices, 3 ports | decap_capacitance (at least 90 pF) | 99.2 pF | 97.0 pF | 101.2 pF |
 
@@ -163,10 +167,13 @@ net passes over once and under once and RN and RP carry the same wiring within
 
 ![cdac_driver layout](doc/plots/cdac_driver.png)
 
-`layout/cdac_driver.py` draws one cell for a half (bit columns of 4, 2, 1, 1 and 1
-fingers) and places it twice, so the MSB and LSB halves are alike. Each column is
+`layout/cdac_driver.py` draws one cell for a half (bit columns of 2, 1, 1, 1 and 1
+fingers, 1 and 3 um wide in the two large columns and 0.5 and 1.5 um in the
+others) and places it twice, so the MSB and LSB halves are alike. Each column is
 an NMOS under a PMOS with shared gate fingers, the outputs leave on Metal2 towards
-the array and the inputs towards the controller, and the n-well is on VREF.
+the array and the inputs towards the controller, and the n-well is on VREF. Magic
+extracts every finger as a device, so the wide fingers of the large columns keep
+the extraction at 24 devices, against 36 with 0.5 and 1.5 um fingers throughout.
 
 ![xl_reset layout](doc/plots/xl_reset.png)
 
@@ -271,38 +278,45 @@ The `flow` bench fails on a stale copy (row `routed_netlist_current`).
 
 `.ci/run` builds everything, runs `make test` and `make rules`, then `signoff run`
 on each configuration in `signoff/`. It fails on SIGNOFF FAIL or ERROR.
-On a clean clone of d4caf80 every configuration in `signoff/` ended SIGNOFF PASS,
-and `pitsa` held all 46 rows and caught its five planted faults. That run shared
-the machine with another CI run for its first 20 minutes, so its times are not
-given. The CPU seconds below are those of the clean-clone run on 4e58885 (35.8
-minutes on 8 cores, about 191 CPU minutes, with the same benches and netlists but
-the earlier schematics of the decoupling and the XL reset), on a machine slower
-than the one of the earlier records (one `adc_dc` run took 367 to 407 s against
-238 to 247 s there). One thread a run, read from the start and end times of the
-run folders:
+On a clean clone of 445e813 every configuration in `signoff/` ended SIGNOFF PASS,
+`pitsa` held all 46 rows in 1748 s and caught its five planted faults in 297 s,
+and `.ci/run` took 35.7 minutes on 8 cores. That run shared the machine with
+another whole `signoff run` of `pitsa` for most of its time, so it is not a
+figure of CI alone.
 
-| bench | runs | CPU seconds | each run |
-|---|---|---|---|
-| `adc_supply` | 8 | 5831 | 646 to 764 |
-| `adc_dc` | 8 | 3062 | 367 to 407 |
-| `adc_power` | 1 | 892 | |
-| `adc_powerup` | 3 | 450 | 148 to 153 |
-| `flow` | 1 | 366 | |
-| `bootstrap` | 9 | 327 | 29 to 49 |
-| `model` | 3 | 319 | 100 to 110 |
-| `comparator` | 9 | 173 | 17 to 22 |
-| `driver` | 3 | 25 | 8 to 9 |
-| `cdac_ac` | 9 | 19 | 2 to 3 |
-| `logic` | 1 | 1 | |
+The cost of each bench is one run at tt with `rusage all` after its `tran` line,
+in a scratch copy of the deck (`signoff sim ... --corner tt --samples 0 -j 1`),
+times the runs that CI makes of it (corners, supply ends, seeds and fault reruns).
+The runs were made on the tree of 445e813 (`flow`, `logic`, `bootstrap`,
+`comparator` and `cdac_ac` on that of c6988e9, whose netlists for them are the
+same), three at a time beside up to three other simulations on the 8 cores, so
+they are not quiet: `adc_dc` took 264 s here
+against 205 s side by side with one other run in the last review, in the same
+iterations. Iterations and time points do not depend on the load.
 
-The sign-off starts the runs in the order of the rows that read them, not in the
-order of the `[[bench]]` entries, and that order is the one of the specification's
-locked limits: `model`, `cdac_ac` and `adc_dc` start first and `adc_supply` after
-them, and its five mismatch seeds, which an own row reads, start last. At 191 CPU
-minutes on 8 cores no order would end the rows much before 24 minutes. The design notes
-("Run time and solver tolerance") keep what each change of the benches saved. The
-20 minutes and 110 CPU minutes aimed at are not reached: `adc_supply` alone takes
-half of the CPU time, and a looser tolerance stopped it.
+| bench | seconds of one run | iterations | time points (rejected) | runs in CI | minutes |
+|---|---|---|---|---|---|
+| `adc_supply` | 509 | 345,752 | 134,503 (44,429) | 8 | 67.8 |
+| `adc_dc` | 264 | 161,917 | 60,314 (20,191) | 9 | 39.5 |
+| `adc_power` | 467 | 28,270 | 9,402 (2,596) | 1 | 7.8 |
+| `model` | 73 (command) | | | 6 | 7.3 |
+| `flow` | 184 (command) | | | 2 | 6.1 |
+| `adc_powerup` | 105 | 73,910 | 27,499 (8,861) | 3 | 5.2 |
+| `bootstrap` | 25 to 35 | 36,106 to 37,672 | | 9 | 4.2 |
+| `comparator` | 15 | | | 9 | 2.2 |
+| `driver` | 13 | 25,825 | 11,943 (351) | 3 | 0.6 |
+| `cdac_ac` | 3 | | | 12 | 0.6 |
+| `logic` | 2 (command) | | | 2 | 0.1 |
+| sum | | | | 64 | 141.4 |
+
+The commands (`model`, `flow`, `logic`) and the AC and offset-search decks are
+timed from the start to the end of `signoff sim`. The aim of 100 quiet minutes
+for `pitsa` and 25 minutes of CI on 8 cores is not shown to be met: this sum is
+of loaded runs, and no quiet run of every bench was made. The sign-off starts the
+runs in the order of the rows that read them, which is the order of the
+specification's locked limits, so the five `adc_supply` seeds start last. The
+design notes ("Run time and solver tolerance") keep what each change of the
+benches saved and what was tried and not kept.
 
 ## Files
 

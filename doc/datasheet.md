@@ -11,12 +11,13 @@ StrongARM latch makes the ten decisions. The SAR controller is synthesized logic
 on the kit's standard cells.
 
 Unless a table says otherwise, the figures below come from the whole sign-off
-run of `.ci/run` on a clean clone of commit d4caf80 (`signoff run
+run of `.ci/run` on a clean clone of commit 445e813 (`signoff run
 signoff/pitsa.toml`, which ended SIGNOFF PASS), and each names its source. Every
-converter bench and the model simulate the sampling switches, the preamp, the
-latch and the DAC arrays from their extracted layouts, and the drivers, the XL
-resets and the decoupling from their schematics; the tables say "drawn blocks" for
-that. The model takes its parameters from the same netlists at the same corner.
+converter bench and the model simulate all seven leaf blocks (the sampling
+switches, the DAC arrays, the drivers, the XL resets, the preamp, the latch and
+the decoupling) from their extracted layouts, and the tables say "drawn blocks"
+for that. The model takes its parameters from the same netlists at the same
+corner.
 
 ## Pins
 
@@ -73,9 +74,9 @@ input is sampled on TOP alone.
 
 | corner | offset, adc_dc | gain error, adc_dc | offset, model | gain error, model |
 |---|---|---|---|---|
-| tt | 0.00 LSB | +2.83% | +0.003 LSB | +2.80% |
-| slow_cold | 0.00 LSB | +2.60% | +0.004 LSB | +2.57% |
-| fast_hot | 0.00 LSB | +3.06% | +0.000 LSB | +3.07% |
+| tt | 0.00 LSB | +2.83% | +0.001 LSB | +2.80% |
+| slow_cold | 0.00 LSB | +2.60% | +0.003 LSB | +2.57% |
+| fast_hot | 0.00 LSB | +3.06% | -0.001 LSB | +3.07% |
 
 `adc_dc` converts eight inputs from -0.85 to +0.85 V on the transistors with the
 drawn blocks extracted, takes offset and gain error from the endpoint line through
@@ -91,15 +92,15 @@ The INL at the eight inputs, against the line through the outer two, in LSB:
 | input (V) | tt, adc_dc | tt, model | slow_cold, adc_dc | slow_cold, model | fast_hot, adc_dc | fast_hot, model |
 |---|---|---|---|---|---|---|
 | -0.850 | 0 | 0 | 0 | 0 | 0 | 0 |
-| -0.607 | -0.114 | -0.134 | -0.014 | -0.018 | -0.236 | -0.227 |
-| -0.364 | -0.227 | -0.209 | -0.033 | -0.054 | -0.253 | -0.238 |
-| -0.121 | -0.207 | -0.191 | -0.228 | -0.220 | -0.167 | -0.151 |
-| +0.121 | +0.207 | +0.161 | +0.179 | +0.170 | +0.176 | +0.133 |
-| +0.364 | +0.177 | +0.179 | +0.030 | +0.037 | +0.256 | +0.233 |
-| +0.607 | +0.116 | +0.117 | +0.015 | +0.018 | +0.236 | +0.230 |
+| -0.607 | -0.114 | -0.133 | -0.014 | -0.019 | -0.236 | -0.227 |
+| -0.364 | -0.226 | -0.208 | -0.034 | -0.054 | -0.251 | -0.238 |
+| -0.121 | -0.206 | -0.190 | -0.227 | -0.219 | -0.165 | -0.150 |
+| +0.121 | +0.205 | +0.162 | +0.180 | +0.171 | +0.175 | +0.133 |
+| +0.364 | +0.177 | +0.179 | +0.031 | +0.038 | +0.254 | +0.233 |
+| +0.607 | +0.116 | +0.117 | +0.015 | +0.018 | +0.235 | +0.230 |
 | +0.850 | 0 | 0 | 0 | 0 | 0 | 0 |
 
-The two agree within 0.046 LSB at every input and corner. The largest part of the
+The two agree within 0.043 LSB at every input and corner. The largest part of the
 shape is a rise of about 0.4 LSB between the two middle inputs, where the held
 TOP difference passes through balance. The benches share no results, so no row
 compares them. The own row eight_input_inl holds the converter's figure to at most
@@ -115,10 +116,10 @@ rows take their parameters from the same netlists simulated at the same corner.
 
 | row | limit | figure | where | source | bench |
 |---|---|---|---|---|---|
-| dnl_systematic | at most 0.5 LSB | 0.065 LSB | fast_hot | model, drawn blocks | `model` |
-| inl_systematic | at most 1 LSB | 0.315 LSB | fast_hot | model, drawn blocks | `model` |
-| dnl_mismatch_3sigma | at most 1 LSB | 0.442 LSB | tt, 500 arrays | model, drawn blocks | `model` |
-| model_agreement | at most 0.15 LSB | 0.0026 LSB | fast_hot | model against transistor bit weights, drawn blocks | `model` |
+| dnl_systematic | at most 0.5 LSB | 0.063 LSB | fast_hot | model, drawn blocks | `model` |
+| inl_systematic | at most 1 LSB | 0.314 LSB | fast_hot | model, drawn blocks | `model` |
+| dnl_mismatch_3sigma | at most 1 LSB | 0.441 LSB | tt, 500 arrays | model, drawn blocks | `model` |
+| model_agreement | at most 0.15 LSB | 0.0021 LSB | fast_hot | model against transistor bit weights, drawn blocks | `model` |
 | sndr_nyquist (stretch) | at least 58 dB | 60.3 dB | tt | model, drawn blocks, noise an estimate | `model` |
 | cpm_ratio | at most 0.08 | 0.0300 | fast_hot | drawn blocks | `cdac_ac` |
 | eight_inputs_typical | at most 2 LSB | 0.71 LSB | tt | drawn blocks | `adc_dc` |
@@ -126,54 +127,54 @@ rows take their parameters from the same netlists simulated at the same corner.
 | eight_inputs_mismatch | at most 4 LSB | 0.86 LSB | tt, 5 seeds | drawn blocks | `adc_dc` |
 | supply_square_wave | at most 1 LSB | 0 LSB | every corner | drawn blocks | `adc_supply` |
 | startup | at most 1 LSB | 0 LSB | every corner | drawn blocks | `adc_powerup` |
-| power | at most 400 uW | 134.7 uW | tt | drawn blocks, routed controller on kit cells | `adc_power` |
+| power | at most 400 uW | 99.5 uW | tt | drawn blocks, routed controller on kit cells | `adc_power` |
 | logic_bench | 0 failures | 0 | no corner | RTL in Icarus | `logic` |
 | logic_reset | 0 unknown bits | 0 | no corner | RTL in Icarus | `logic` |
-| setup_slack_slow, setup_slack_fast | at least 0 ns | 5.07 ns, 5.39 ns | slow and fast Liberty, 5% derate | routed controller | `flow` |
-| hold_slack_slow, hold_slack_fast | at least 0 ns | 0.201 ns, 0.120 ns | slow and fast Liberty, 5% derate | routed controller | `flow` |
+| setup_slack_slow, setup_slack_fast | at least 0 ns | 4.12 ns, 5.00 ns | slow and fast Liberty, 5% derate | routed controller | `flow` |
+| hold_slack_slow, hold_slack_fast | at least 0 ns | 0.375 ns, 0.142 ns | slow and fast Liberty, 5% derate | routed controller | `flow` |
 | route_violations | 0 | 0 | | routed controller | `flow` |
 | routed_netlist_current (own) | 0 lines | 0 | | routed controller | `flow` |
 | unconstrained_endpoints (own) | 0 | 0 | both Liberty corners | routed controller | `flow` |
-| clock_gate_cells (own) | at least 1 | 1 | | routed controller | `flow` |
-| gating_slack_slow, gating_slack_fast (own) | at least 0 ns | 0.830 ns, 0.308 ns | slow and fast Liberty, 5% derate | routed controller | `flow` |
+| clock_gate_cells (own) | at least 3 | 3 | | routed controller | `flow` |
+| gating_slack_slow, gating_slack_fast (own) | at least 0 ns | 19.33 ns, 20.10 ns | slow and fast Liberty, 5% derate | routed controller | `flow` |
 | endpoint_codes (own) | at most 40 LSB | 9 LSB | slow_cold | drawn blocks | `adc_dc` |
-| eight_input_inl (own) | at most 0.5 LSB | 0.256 LSB | fast_hot | drawn blocks | `adc_dc` |
-| sampled_differential (own) | at most 0.5 LSB | 0.090 LSB | slow_cold | drawn blocks | `adc_dc` |
-| supply_square_wave_mismatch (own) | at most 1 LSB | 1 LSB | tt, seed 2 of 5 | drawn blocks | `adc_supply` |
+| eight_input_inl (own) | at most 0.5 LSB | 0.254 LSB | fast_hot | drawn blocks | `adc_dc` |
+| sampled_differential (own) | at most 0.5 LSB | 0.092 LSB | slow_cold | drawn blocks | `adc_dc` |
+| supply_square_wave_mismatch (own) | at most 1 LSB | 0 LSB | tt, every one of 5 seeds | drawn blocks | `adc_supply` |
 | supply_reference (own) | at most 8 LSB | 0 LSB | every corner | drawn blocks | `adc_supply` |
 | startup_reference (own) | at most 40 LSB | 0.90 LSB | every corner | drawn blocks | `adc_powerup` |
 | power_reference (own) | at most 8 LSB | 2.6 LSB | tt | drawn blocks, routed controller on kit cells | `adc_power` |
-| ca_step (own) | at most 0.25 LSB | 0.0085 LSB | fast_hot | drawn blocks | `cdac_ac` |
+| ca_step (own) | at most 0.25 LSB | 0.0063 LSB | fast_hot | drawn blocks | `cdac_ac` |
 | cpm_ratio_supply_ends (own) | at most 0.08 | 0.0300 | fast_hot, 1.08 V | drawn blocks | `cdac_ac` |
-| ron (own) | at most 300 ohm | 237 ohm | slow_cold | drawn blocks | `bootstrap` |
-| ron_flatness (own) | at most 20% | 12.0% | slow_cold | drawn blocks | `bootstrap` |
+| ron (own) | at most 300 ohm | 242 ohm | slow_cold | drawn blocks | `bootstrap` |
+| ron_flatness (own) | at most 20% | 10.3% | slow_cold | drawn blocks | `bootstrap` |
 | device_voltage (own) | at most 1.5 V | 1.352 V | fast_hot | drawn blocks | `bootstrap` |
 | device_voltage_supply_ends (own) | at most 1.5 V | 1.382 V | slow_cold, 1.32 V | drawn blocks | `bootstrap` |
 | wake_gate (own) | at most 100 mV | 0.0006 mV | fast_hot, 1.32 V | drawn blocks | `bootstrap` |
-| pedestal_difference (own) | at most 1 mV | 0.107 mV | slow_cold | drawn blocks | `bootstrap` |
-| resolve_time (own) | at most 5 ns | 0.91 ns | slow_cold | drawn blocks | `comparator` |
+| pedestal_difference (own) | at most 1 mV | 0.108 mV | slow_cold | drawn blocks | `bootstrap` |
+| resolve_time (own) | at most 5 ns | 0.91 ns | slow_cold | drawn blocks, half a clock after a preamp wake | `comparator` |
 | preamp_gain_low, preamp_gain_high (own) | 4 to 5 | 4.016 to 4.882 | fast_hot, slow_cold | drawn blocks | `comparator` |
 | preamp_gain_supply_ends (own) | 4 to 5 | 4.016 to 4.882 | 1.08 and 1.32 V | drawn blocks | `comparator` |
 | preamp_input_capacitance (own) | at most 50 fF | 24.6 fF | slow_cold | drawn blocks | `comparator` |
 | comparator_noise (own) | at most 300 uV | 250 uV | fast_hot | drawn blocks, an estimate from .noise | `comparator` |
-| driver_settling (own) | at most 15 ns | 7.47 ns | slow_cold | driver schematic, drawn array as load | `driver` |
-| reference_error (own) | at most 0.25 LSB | 0.0001 LSB | fast_hot | driver schematic, drawn array as load | `driver` |
+| driver_settling (own) | at most 15 ns | 7.48 ns | slow_cold | drawn blocks | `driver` |
+| reference_error (own) | at most 0.25 LSB | 0.0001 LSB | fast_hot | drawn blocks | `driver` |
 
-At seed 2 of the five, one input of `adc_supply` moved by one code under the
-square wave (worst in phase 2), where its clean conversion had 0.44 LSB of margin
-at its closest decision. That meets the row at its limit. At the three corners
-without mismatch no code moved.
+No code moved under the square wave at any corner or at any of the five mismatch
+seeds at tt.
 
 The planted faults of the sign-off are each caught: a B0 route load on TOP
 (`b0_route_on_top`) by dnl_systematic at 1.70 LSB, the metal part of Ca left
 unconnected in the layout script (`floating_ca_finger`) by ca_step at 0.37 LSB,
 the two largest P-side bottom-plate nets swapped (`swapped_bottom_plates`) by
-eight_inputs_typical at 110 LSB, DOUT loaded before its last decision (`stale_dout_lsb`) by
-logic_bench with 257 failures, and the generic latch and AND gate on CMP_CLK in
-place of the kit's clock-gate cell (`generic_clock_gate`) by clock_gate_cells at 0.
+eight_inputs_typical at 110 LSB, DOUT loaded from the whole DAC code, so that its
+LSB never takes the last decision (`stale_dout_lsb`), by logic_bench with 241
+failures, and the generic
+latch and AND gate on CMP_CLK in place of the kit's clock-gate cell
+(`generic_clock_gate`) by clock_gate_cells at 2 of 3.
 
 The model at tt gives C_dac = 2410 fF, C_pM = 77.3 fF (with the comparator
-inputs in antiphase), C_pL = 38.3 fF, Ca = 79.07 fF, Cu = 75.41 fF and
+inputs in antiphase), C_pL = 38.6 fF, Ca = 79.07 fF, Cu = 75.41 fF and
 chi = 1.011, and 2488 fF held on each TOP at balance. Its noise terms are
 57.7 uV rms of kT/C and 211 uV rms of comparator noise at the comparator input,
 the latter an estimate from `.noise` on the preamp, because ngspice has no
@@ -188,27 +189,39 @@ lead splits the VDD current.
 
 | corner | total | VREF | VDD, analog | VDD, controller | run |
 |---|---|---|---|---|---|
-| tt | 134.7 uW | 64.2 uW | 5.5 uW | 65.1 uW | sign-off run, row `power` |
-| slow_cold | 113.2 uW | 57.2 uW | 4.3 uW | 51.7 uW | outside CI, see below |
-| fast_hot | 170.1 uW | 73.0 uW | 11.1 uW | 86.0 uW | outside CI, see below |
+| tt | 99.5 uW | 58.7 uW | 5.5 uW | 35.3 uW | sign-off run, row `power` |
+| slow_cold | 84.8 uW | 52.6 uW | 4.2 uW | 27.9 uW | outside CI, see below |
+| fast_hot | 125.8 uW | 66.3 uW | 11.6 uW | 47.9 uW | outside CI, see below |
 
-The slow_cold and fast_hot rows come from the decks that `signoff sim
-signoff/pitsa.toml adc_power --corner slow_cold,fast_hot` wrote on the tree of
-cc80ad8, run by ngspice at reltol 3e-4 as the bench now stands, because the
-sign-off's 20-minute time-out of that tree stopped them. Their sources are the
-drawn blocks and the routed controller on kit cells.
+The slow_cold and fast_hot rows come from `signoff sim` of `adc_power` at those
+corners on the tree of commit 89235a1, from a scratch configuration that gave the
+drivers, the XL resets and the decoupling their layouts as the sign-off now does.
+The drivers were then drawn with their earlier fingers (4 and 2 in the two large
+columns), so those two rows are from the drawn blocks but not from the final
+driver layout.
 
-The row is at most 400 uW at tt. VREF carries the preamp (bias and loads), the
-DAC drivers and the boost capacitors of the sampling switches. The analog part
-of VDD is the latch, the kit cells of the core, the switches' SAMPLE inverters
-and the decap's gate current.
+By part, VREF carries the preamp and the DAC drivers and boost capacitors. The
+preamp is on for 10.5 of the 12 clocks, and its current while on (the comparator
+bench, 43.2, 34.5 and 53.1 uA at tt, slow_cold and fast_hot) gives an estimate
+of 37.8, 30.2 and 46.5 uW for it, which leaves 20.9, 22.4 and 19.8 uW for the
+drivers and the boost capacitors. The analog part of VDD is the latch, the kit
+cells of the core, the switches' SAMPLE inverters and the decap's gate current.
+A hand run at tt on the tree of commit 12f7c95 (the same controller but for the
+preamp enable, which rose there half a clock later, from one flip-flop fewer),
+with the controller's cells on three supply leads, split its 33.4 uW into 8.8 uW
+for the clock network (clock buffers, the two clock inverters, the clock gates
+and the CMP_CLK output buffer), 12.5 uW for the flip-flops and 12.1 uW for the
+other logic. Before the power cut the clock network took 28.0 uW of 65.1 uW in
+the same split.
+
+The row is at most 400 uW at tt.
 
 ![power](plots/power.png)
 
 ## Linearity
 
 The DNL and INL curves are the model's at each corner, against the endpoint line,
-with the INL of each code transition. The largest DNL steps, 0.053 LSB at tt,
+with the INL of each code transition. The largest DNL steps, 0.050 LSB at tt,
 come every 64 codes, and they come from the weights that the AC runs give each
 bit of the drawn array with its own couplings. The S-shaped INL, 0.25 LSB at tt
 and 0.32 LSB at fast_hot, comes from the held TOP charge, which is not linear in
@@ -232,12 +245,12 @@ sign-off run's folder.
 |---|---|---|
 | DAC array, each side | 173.76 x 53.98 um (9380 um^2) | drawn, `layout/cdac_half.py` |
 | sampling switch, each side | 53.70 x 39.54 um (2123 um^2) | drawn, `layout/bootstrap_sw.py` |
-| DAC driver, each side | 23.80 x 6.64 um (158 um^2) | drawn, `layout/cdac_driver.py` |
+| DAC driver, each side | 20.74 x 8.64 um (179 um^2) | drawn, `layout/cdac_driver.py` |
 | XL reset, each side | 5.56 x 5.18 um (29 um^2) | drawn, `layout/xl_reset.py` |
 | preamp | 32.34 x 23.13 um (748 um^2) | drawn, `layout/preamp.py` |
 | StrongARM latch | 11.66 x 17.09 um (199 um^2) | drawn, `layout/strongarm.py` |
 | MOS decoupling, VDD and VREF | 179.78 x 135.04 um (24277 um^2) | drawn, `layout/decap.py` |
-| controller | 120 x 120 um die, 6024 um^2 of rows, 4066 um^2 of cells (67.5%) | routed by `flow/run.sh` |
+| controller | 120 x 120 um die, 6024 um^2 of rows, 2869 um^2 of cells (48%) | routed by `flow/run.sh` |
 
 The sizes of the drawn blocks are their bounding boxes as `make gds` prints them.
 The blocks are not placed yet, so the macro's outline is not fixed. The drawn
