@@ -368,7 +368,8 @@ comparator.
      - ``adc_powerup`` prints ``residue_min_lsb`` at every corner.
    * - D2
      - The switch's p-well junctions were estimated at 12 fF and 3 fF. The drawn
-       wells are 33 and 57 um^2, 34 and 56 fF by the kit's isolbox device.
+       wells were read as 33 and 57 um^2, 34 and 56 fF by the kit's isolbox device
+       (62.9 and 98.1 um^2, 60 and 92 fF, since D6).
      - Minor
      - The level above carries the junctions at the drawn sizes. The extraction
        does not give them.
