@@ -576,3 +576,7 @@ The routed controller drew about 65 uW of the 134.7 uW at tt, and the preamp abo
   residues within 0.020 LSB. But the ripple on the chip's VDD moves, 1.1 to
   2.9 mV clean and 70.8 to 48.6 mV in the square-wave phase, so it changes what
   the supply row judges and is not taken here.
+- **Clean-clone CI with every leaf extracted.** `.ci/run` on a clean clone of
+  445e813 ended green in 35.7 minutes on 8 cores, with `pitsa` holding its 46 rows
+  in 1748 s and its five faults in 297 s. Another whole `signoff run` of `pitsa`
+  shared the machine for most of that time, so the figure is not one of CI alone.
