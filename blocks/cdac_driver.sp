@@ -9,9 +9,9 @@
 * its own plate, because BL4 carries the same 1.19 pF as BM4.
 * The 16- and 8-unit plates take fingers of 1 and 3 um (two round one B drain,
 * and one), because the extraction makes every finger a device that the
-* converter benches evaluate at every iteration. The wider NMOS fingers are
-* about 10% stronger than the PMOS at slow_cold (466 against 521 ohm for the
-* 16-unit plate at 50 mV), and the PMOS about 2% weaker than with 1.5 um fingers.
+* converter benches evaluate at every iteration. In on-resistance at 50 mV and
+* slow_cold, the wider NMOS fingers are about 10% stronger than the PMOS, and the
+* PMOS about 2% weaker than with 1.5 um fingers.
 
 * MSB HALF
 XMP9 B9 D9 VREF VREF sg13_lv_pmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u  ; BM4, 16 units (1.19 pF): about 450 ohm at slow_cold, two 3 um fingers round one B drain

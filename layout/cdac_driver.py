@@ -41,8 +41,8 @@ GATE = 0.13
 # a device of its own, and each device costs the converter benches a model
 # evaluation at every iteration, so the two large columns take few wide fingers:
 # two of 1 and 3 um for the 16-unit plate, one for the 8-unit plate (24 devices a
-# driver instead of 36 with 0.5 and 1.5 um fingers). The drain area on the plate
-# stays the same or less.
+# driver instead of 36 with 0.5 and 1.5 um fingers). The 16-unit plate keeps its
+# drain area, the 8-unit plate gains 0.45 um^2.
 HALF = ((2, 1.0, 3.0), (1, 1.0, 3.0), (1, 0.5, 1.5), (1, 0.5, 1.5), (1, 0.5, 1.5))
 BITS = ((9, 8, 7, 6, 5), (4, 3, 2, 1, 0))
 NMOS_FINGER = max(column[1] for column in HALF)
