@@ -287,32 +287,32 @@ figure of CI alone.
 The cost of each bench is one run at tt with `rusage all` after its `tran` line,
 in a scratch copy of the deck (`signoff sim ... --corner tt --samples 0 -j 1`),
 times the runs that CI makes of it (corners, supply ends, seeds and fault reruns).
-The runs were made on the tree of 445e813 (`flow`, `logic`, `bootstrap`,
-`comparator` and `cdac_ac` on that of c6988e9, whose netlists for them are the
-same), three at a time beside up to three other simulations on the 8 cores, so
-they are not quiet: `adc_dc` took 264 s here
-against 205 s side by side with one other run in the last review, in the same
-iterations. Iterations and time points do not depend on the load.
+The converter benches, the model and the driver bench ran on the tree of 445e813,
+two at a time on an otherwise idle 8-core machine (`adc_supply` beside
+`adc_power`, `adc_dc` beside `model`, `adc_powerup` beside `driver`). `flow`,
+`logic`, `bootstrap`, `comparator` and `cdac_ac` ran one at a time on the tree of
+c6988e9, whose netlists for them are the same, beside up to three other
+simulations. Iterations and time points do not depend on the load.
 
 | bench | seconds of one run | iterations | time points (rejected) | runs in CI | minutes |
 |---|---|---|---|---|---|
-| `adc_supply` | 509 | 345,752 | 134,503 (44,429) | 8 | 67.8 |
-| `adc_dc` | 264 | 161,917 | 60,314 (20,191) | 9 | 39.5 |
-| `adc_power` | 467 | 28,270 | 9,402 (2,596) | 1 | 7.8 |
+| `adc_supply` | 471 | 345,752 | 134,503 (44,429) | 8 | 62.8 |
+| `adc_dc` | 229 | 161,917 | 60,314 (20,191) | 9 | 34.3 |
+| `adc_power` | 451 | 28,270 | 9,402 (2,596) | 1 | 7.5 |
 | `model` | 73 (command) | | | 6 | 7.3 |
 | `flow` | 184 (command) | | | 2 | 6.1 |
-| `adc_powerup` | 105 | 73,910 | 27,499 (8,861) | 3 | 5.2 |
+| `adc_powerup` | 101 | 73,910 | 27,499 (8,861) | 3 | 5.0 |
 | `bootstrap` | 25 to 35 | 36,106 to 37,672 | | 9 | 4.2 |
 | `comparator` | 15 | | | 9 | 2.2 |
-| `driver` | 13 | 25,825 | 11,943 (351) | 3 | 0.6 |
 | `cdac_ac` | 3 | | | 12 | 0.6 |
+| `driver` | 10 | 25,825 | 11,943 (351) | 3 | 0.5 |
 | `logic` | 2 (command) | | | 2 | 0.1 |
-| sum | | | | 64 | 141.4 |
+| sum | | | | 64 | 130.6 |
 
 The commands (`model`, `flow`, `logic`) and the AC and offset-search decks are
 timed from the start to the end of `signoff sim`. The aim of 100 quiet minutes
-for `pitsa` and 25 minutes of CI on 8 cores is not shown to be met: this sum is
-of loaded runs, and no quiet run of every bench was made. The sign-off starts the
+for `pitsa` is not met (130.6 minutes, of runs made two at a time), and half of
+it is `adc_supply`. The sign-off starts the
 runs in the order of the rows that read them, which is the order of the
 specification's locked limits, so the five `adc_supply` seeds start last. The
 design notes ("Run time and solver tolerance") keep what each change of the
