@@ -287,8 +287,8 @@ figure of CI alone.
 The cost of each bench is one run at tt with `rusage all` after its `tran` line,
 in a scratch copy of the deck (`signoff sim ... --corner tt --samples 0 -j 1`),
 times the runs that CI makes of it (corners, supply ends, seeds and fault reruns).
-The converter benches, the model and the driver bench ran on the tree of 445e813,
-two at a time on an otherwise idle 8-core machine (`adc_supply` beside
+The converter benches, the model and the driver bench ran on the tree of b31698a,
+whose netlists are those of 445e813, two at a time on an otherwise idle 8-core machine (`adc_supply` beside
 `adc_power`, `adc_dc` beside `model`, `adc_powerup` beside `driver`). `flow`,
 `logic`, `bootstrap`, `comparator` and `cdac_ac` ran one at a time on the tree of
 c6988e9, whose netlists for them are the same, beside up to three other
@@ -312,10 +312,9 @@ simulations. Iterations and time points do not depend on the load.
 The commands (`model`, `flow`, `logic`) and the AC and offset-search decks are
 timed from the start to the end of `signoff sim`. The aim of 100 quiet minutes
 for `pitsa` is not met (130.6 minutes, of runs made two at a time), and half of
-it is `adc_supply`. The sign-off starts the
-runs in the order of the rows that read them, which is the order of the
-specification's locked limits, so the five `adc_supply` seeds start last. The
-design notes ("Run time and solver tolerance") keep what each change of the
+it is `adc_supply`. The sign-off starts the runs in the order of the rows that
+read them, which is the order of the specification's locked limits, so the five
+`adc_supply` seeds start last. The design notes ("Run time and solver tolerance") keep what each change of the
 benches saved and what was tried and not kept.
 
 ## Files
