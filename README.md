@@ -278,11 +278,11 @@ The `flow` bench fails on a stale copy (row `routed_netlist_current`).
 
 `.ci/run` builds everything, runs `make test` and `make rules`, then `signoff run`
 on each configuration in `signoff/`. It fails on SIGNOFF FAIL or ERROR.
-On a clean clone of 445e813 every configuration in `signoff/` ended SIGNOFF PASS,
-`pitsa` held all 46 rows in 1748 s and caught its five planted faults in 297 s,
-and `.ci/run` took 35.7 minutes on 8 cores. That run shared the machine with
-another whole `signoff run` of `pitsa` for most of its time, so it is not a
-figure of CI alone.
+On a clean clone of db07c7a, alone on an 8-core machine, every configuration in
+`signoff/` ended SIGNOFF PASS, `pitsa` held all 46 rows in 1097 s and caught its
+five planted faults in 198 s, and `.ci/run` took 22.9 minutes, within the 25
+minutes aimed at. Its figures equal those of the run on 445e813 in the tables
+above, which took 35.7 minutes beside another whole `signoff run` of `pitsa`.
 
 The cost of each bench is one run at tt with `rusage all` after its `tran` line,
 in a scratch copy of the deck (`signoff sim ... --corner tt --samples 0 -j 1`),

@@ -580,3 +580,6 @@ The routed controller drew about 65 uW of the 134.7 uW at tt, and the preamp abo
   445e813 ended green in 35.7 minutes on 8 cores, with `pitsa` holding its 46 rows
   in 1748 s and its five faults in 297 s. Another whole `signoff run` of `pitsa`
   shared the machine for most of that time, so the figure is not one of CI alone.
+  The same run on a clean clone of db07c7a (documents and comments changed only),
+  alone on the machine, took 22.9 minutes, the rows 1097 s and the faults 198 s,
+  with every figure the same.
