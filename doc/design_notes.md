@@ -460,6 +460,13 @@ The routed controller drew about 65 uW of the 134.7 uW at tt, and the preamp abo
   cycle 11 with the last decision. The preamp is off for 1.5 of every 12 clocks
   (`sampled_differential` 0.063 LSB at tt). An enable from the falling edge in
   cycle 0 gave the same figure for about 1.8 uW more.
+- **Comparator bench after a wake.** With the preamp woken only after the first,
+  flushing latch edge, 15 of 30 mismatch seeds stopped with "decision outside its
+  clock phase": the latch flushed on equal preamp outputs and took the state of
+  its own offset, so half the seeds already held Q high and the resolve run saw no
+  rising edge. The bench now has the preamp on for the flushing edge, off just
+  after it, and woken again half a clock before the deciding edge. All 30 seeds
+  then ran, with the offset within 0.02 mV a seed of the earlier record.
 - **Preamp pulsed for each decision.** Not tried. The preamp settles to 0.4% of its
   gain in about 10 ns at slow_cold after a wake (a scratch deck of the preamp and
   latch, 1 mV in), and each decision has 20.8 ns after its DAC move. It would need
